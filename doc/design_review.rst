@@ -1,0 +1,227 @@
+Design review
+=============
+
+Before any part was built, the design review worked concrete cases through
+the project's requirements and its architecture. It searched the whole design
+for three kinds of failure (ordinary operation, limits and mode changes, and
+the run-time budgets) and kept only faults that come with a failing case. The
+later change of the ring policy, which made every ring a tap device that the
+kit's LVS deck extracts, got a round of its own (R9 to R12). The architecture
+was changed for each finding, and no requirement was eased.
+
+A covering test that is named by its file exists in ``tests/``. Where the
+covering test belongs to a part that is not built yet, the table says which
+part brings it.
+
+Findings
+--------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 38 10 27 20
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R1
+     - ``hc_fill_1`` is one site (0.48 um) wide, so its two 0.30 um ring edge
+       segments leave a 0.18 um notch between them, below Act.b (0.21 um) and
+       pSD.b (0.31 um). Two ringed cells placed two sites apart leave their
+       NWells 0.18 um apart, below NW.b (0.62 um), and the OpenROAD placer
+       leaves gaps of that size.
+     - Blocks sign-off
+     - ``hc_fill_1`` draws each ring region as solid tap Activ. The fill
+       cells belong to the first group of cells, and the block flow fills
+       every gap in a row before routing.
+     - ``tests/test_layout.py`` (no ring notch under 0.21 um in
+       ``hc_fill_1``), signoff drc and abutment on the fill cells. DRC of the
+       block and a check that no site is left empty come with the routed
+       block.
+   * - R2
+     - With T1 and T1' as pass devices gated by REQ, a result that changes
+       from F = 1 to F = 0 lets the latch pull the precharged, floating n2
+       low through T1' before the tree discharges n1. Both rails are then
+       low, the illegal code of Table 2 of A Static Latched DCVSL Circuit for
+       Asynchronous Pipeline Schemes, and DONE rises on the old value.
+     - Wrong result
+     - n1 and n2 drive gates only. PMOS T1 and T1', gated by n1 and n2, write
+       the latch, and DONE of ``hc_slao22_1`` is an OAI22 of (n2, Q_N) and
+       (n1, Q). Cross-coupled PMOS keepers were added after a schematic
+       simulation showed the rail that stays high floating above VDD.
+     - A schematic simulation at tt and ss wrote and held the latch in both
+       directions. The evaluate-twice testbench at every corner comes with
+       the DCVSL cells.
+   * - R3
+     - About 1,400 node states per corner at 14 to 15 simulations each come
+       to 37,000 to 43,000 transients for tt and ss. That is 60 to 70 minutes
+       on two cores, more than the whole CI limit.
+     - Budget overrun
+     - Equivalent input states are merged, 1,000 fC is tried first, the
+       search bisects on a log scale from C VDD / 2 to a 2 % bracket, and
+       each cell and corner runs in one ngspice process. The study has its
+       own line in the CI timing table.
+     - The testbench prints its transient count, and the timing table
+       records it. Both come with the critical-charge study.
+   * - R4
+     - A latch that was never written rests near VDD/2 and upsets at any
+       charge, which an unguarded search reports as 0.1 fC. A latch that
+       recovers after a glitch on Q reports above 1,000 fC, while the kit
+       gate is judged by its output, so the two figures cannot be compared.
+     - Wrong result
+     - Each stored value is first written by an evaluation, and a run with
+       no charge must keep the state. An upset at 0.1 fC fails the testbench.
+       Our cells and the kit gates are all judged by any output crossing
+       VDD/2 and by any flipped stored state.
+     - Tests of the search at both ends of its range and the 10 fF capacitor
+       check come with the critical-charge study.
+   * - R5
+     - The solver measured drains only, but x and y are the sources of T1 and
+       T1'. A least-width order can put x 0.21 um from y, so the library's
+       own cell fails SENS.spacing and each ``make decks`` fault already
+       fails on a clean copy.
+     - Blocks sign-off
+     - Solver and deck share one definition of a node's diffusion (each
+       source or drain region on its net). The spacing limit is a hard
+       constraint, and the objective is the largest smallest spacing at a
+       width of at most one site above the least feasible width.
+     - ``tests/test_place.py`` (least feasible width found, an infeasible
+       width fails). The solver test with a pair that only a source-side
+       placement separates comes with the DCVSL cells, and the deck run on
+       each library cell with the spacing deck.
+   * - R6
+     - In ``hc_aoi22_1`` with A1 falling and A2 = 1, the delays for
+       B1 B2 = 00 and 01 differ by 25 to 33 % at 0.3 pF. signoff compares a
+       delay with the slowest side state, so a table without side states
+       fails the arcs check.
+     - Wrong result
+     - One ``when`` table for each side state, with the slowest as the
+       default table, and a 4 x 4 grid for constraints. The characterisation
+       count was recomputed at about 21,000 transients.
+     - signoff arcs, and a characteriser test that picks the slowest of
+       unequal side states in both orders. Both come with Liberty
+       characterisation.
+   * - R7
+     - Kit cells have no closed rings, so RING.closed flags nearly all of
+       them. ``check --kit`` would exit 1 on each run, and inside
+       ``make decks`` no fault could be told apart from the scan.
+     - Blocks CI
+     - ``--kit`` compares its findings with a committed expected list and
+       exits 0 when they are equal, 1 when they differ and 2 when a deck
+       cannot run. The scan stays out of ``make decks``, and the kit's LVS
+       deck runs once on a top cell that holds all kit cells apart.
+     - A test with the expected list changed by one finding, which must exit
+       1, comes with the kit scan.
+   * - R8
+     - A contact on a ring edge segment needs about 0.30 x 0.30 um of Metal1
+       (M1.d), which ends on the cell side, and signoff's lef check refuses
+       that. Tracks 1 and 12 lie 0.12 um from the 0.44 um rails (M1.e), so a
+       cell has ten Metal1 tracks and not thirteen.
+     - Blocks sign-off
+     - Edge segments carry no contact. Inner stripes are contacted inside the
+       cell, and only where the latch-up distance (LU.d) needs it. The row
+       states ten Metal1 tracks.
+     - ``tests/test_layout.py`` (no Metal1 but the rails reaches a cell side,
+       each pin has two Via1 landing points), signoff drc and lef on the
+       built cells.
+   * - R9
+     - The schematic holds the taps as R lines, but the kit's ngspice
+       ``ptap1`` is a subcircuit that an R line cannot call. With the taps
+       left out, ``sub!`` and ``nw`` float in simulation.
+     - Blocks sign-off or wrong result
+     - No change was needed. A feasibility run showed that
+       ``signoff extract`` writes the MOS bodies on VDD and VSS and no tap
+       device, so testbenches simulate the extracted netlist as written.
+     - ``tests/test_extracted.py`` (MOS bodies of each extracted netlist on
+       VDD or VSS only).
+   * - R10
+     - EXTBlock over only the inner p+ stripe of a four-site cell leaves a
+       U-shaped ``ptap1`` on the right nets. 28 % of the tap Activ is no
+       longer extracted, and a check for a device on each net passes.
+     - Wrong result
+     - TAP.seen compares the drawn tap Activ with the A of the extracted
+       devices. Its first form, per tie net within 1 %, still missed a hidden
+       ring in a block and was replaced (D3).
+     - A partly covered case beside a fully covered one comes with the tap
+       deck.
+   * - R11
+     - Tap A and P grow with the cell width, so a schematic written before
+       the solver chooses the width cannot match the layout.
+     - Minor
+     - The width is fixed in sites in the cell source, and A and P follow
+       from it by the formula of the row module.
+     - ``tests/test_sources.py`` (tap A and P from the row formula), signoff
+       lvs on the built cells.
+   * - R12
+     - The kit scan's expected list is written by the project but was filed
+       among the fixtures taken from elsewhere.
+     - Minor
+     - The list is kept as ``tests/cases/kit_scan_expected.txt``.
+     - None needed.
+
+Later cases
+-----------
+
+Four more cases were found after the architecture had been fixed. Each lies
+in a part that is not built yet. Its rule has been added to the
+Specification, and the case stands in the pending list until that part is
+built and its test passes.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 38 10 27 20
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - D1
+     - ``hc_slao22_1`` evaluates A1 = 0, A2 = 1, B1 = B2 = 0. REQ rises, n1
+       falls, DONE rises with Q = 0, and the next stage takes Q = 0. A
+       new operand arrives 200 ps later (A1 rises and A1_N falls, once each),
+       which an operand rule of "monotonic while REQ is high" permits. The
+       tree pulls n2 low, the keeper restores n1 and Q turns to 1. Liberty
+       modelled a latch enabled by REQ with F as data, so setup was checked
+       only at REQ falling and OpenSTA accepted the late operand.
+     - Wrong result
+     - Operands must be stable from before REQ rises until after it falls.
+       Both DCVSL cells carry setup to REQ rising and hold to REQ falling in
+       Liberty. Rule in the Specification, section The DCVSL AO22 pair. Case
+       in the pending list.
+     - Comes with the DCVSL cells and their Liberty.
+   * - D2
+     - DONE of ``hc_dcao22_1`` was the NAND of n1 and n2, with Q a separate
+       inverter on n2. With the largest load on Q and the smallest on DONE,
+       DONE rises while Q is still below VDD/2. Its testbench also demanded
+       that Q not cross VDD/2 on an unchanged result, which a cell that
+       returns to the spacer cannot meet, and it named no loads.
+     - Wrong result
+     - DONE of ``hc_dcao22_1`` is Q OR Q_N. The lead of the output over DONE
+       is required of both cells with the largest Liberty load on Q and on
+       Q_N in turn and the least load on the other outputs. The
+       unchanged-result limit applies to ``hc_slao22_1`` only. Rule in the
+       Specification, section The DCVSL AO22 pair. Case in the pending list.
+     - Comes with the DCVSL cells.
+   * - D3
+     - A block of about 60 instances holds about 213 um2 of p+ tap on VSS, so
+       1 % of the tie net is 2.1 um2. EXTBlock over 2.0 um2 of one
+       inverter's ring of about 2.4 um2 lowers the extracted area by
+       0.94 %, and TAP.seen passes with most of that ring unseen.
+     - Wrong result
+     - TAP.seen compares each connected tap region on its own, within a
+       fixed absolute tolerance below the least legal Activ area. Rule in
+       the Specification, section Rule decks. Case in the pending list.
+     - Comes with the tap deck.
+   * - D4
+     - In ``hc_nor4_1`` with all inputs at 0, the inner nodes of the PMOS
+       stack hold 1 but touch only p+ diffusion in an NWell at VDD. A strike
+       there can only push them up, yet a current drawn from the node to VSS
+       gave a finite critical charge for an upset that cannot occur.
+     - Wrong result
+     - The strike direction follows the diffusion type of the struck node,
+       and a node that does not upset is reported as above the top of the
+       search range. Rule in the Specification, section Critical-charge
+       study. Case in the pending list.
+     - Comes with the critical-charge study.

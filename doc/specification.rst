@@ -1,0 +1,509 @@
+Specification
+=============
+
+hullcheck adds three layout checks to the IHP SG13G2 PDK that the kit's own
+DRC and LVS decks do not make: guard-ring closure with the distance from each
+device to its ring, tap devices that LVS extracts on the right nets, and a
+minimum spacing between labelled charge-sensitive node pairs. The checks are
+KLayout rule decks with Python drivers. You prove them on the project's
+library of guard-ringed, upset-tolerant cells, which sit on a 5.46 um row
+with full rings (the sg13g2_stdcell row is 3.78 um high and has tap stripes
+but no closed rings), and on a critical-charge study of those cells against
+the nearest sg13g2_stdcell gates.
+
+The row, the layout generator and the first group of cells (with schematics
+and LEF) are built, and signoff's drawn checks (drc, abutment, lvs, pex, lef,
+original and rebuilt) run on them. Parts marked *planned* are not built yet.
+Each of them stands in the pending list of sign-off until it is built, and
+only ``SIGNOFF PASS`` counts as signed off.
+
+Row
+---
+
+Cells are placed on the site ``hc_site``. Rows are flipped, so that
+neighbouring rows share a rail. The numbers of the row are kept once, in the
+row module (``hullcheck/row.py``).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 20 80
+
+   * - Item
+     - Value
+   * - Site
+     - ``hc_site``, 0.48 x 5.46 um, SYMMETRY Y
+   * - Cell width
+     - A whole number of sites, fixed in the cell source. Cells are
+       SYMMETRY X Y.
+   * - Rails
+     - Metal1, 0.44 um wide, full cell width, centred on y = 0 (VSS) and
+       y = 5.46 um (VDD)
+   * - Metal1 tracks
+     - Horizontal at y = 0.42 j um for j = 2 to 11. Tracks 1 and 12 are too
+       close to the rails (M1.e), which leaves ten tracks, and the gate
+       contact bands block some of them.
+   * - Metal2 tracks
+     - Vertical at x = 0.24 + 0.48 k um
+   * - Pins
+     - Metal1, each with at least two Via1 landing points on crossings of a
+       Metal1 and a Metal2 track
+   * - Devices
+     - ``sg13_lv_nmos`` and ``sg13_lv_pmos``, L = 0.13 um
+   * - Finger width
+     - At most 0.95 um (NMOS) and 1.45 um (PMOS). More drive is drawn as
+       more fingers.
+   * - NWell
+     - Lower edge as in the stack below, 0.39 um beyond the top edge and
+       beyond each side edge
+   * - pSD
+     - Over the p+ ring and every PMOS, edges as in the stack below
+
+The vertical stack follows the SG13G2 layout rules. Each gap is at least the
+value of its binding rule, and ``tests/test_row.py`` holds each gap there
+(0.005 um less fails).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 12 12 52 24
+
+   * - From (um)
+     - To (um)
+     - Contents
+     - Binding rule
+   * - -0.15
+     - 0.15
+     - Bottom p+ ring stripe, contacted at y = 0 under VSS
+     - Cnt.c
+   * - 0.15
+     - 0.48
+     - Gap, pSD edge at 0.18
+     - pSD.c1, pSD.j
+   * - 0.48
+     - 1.43
+     - NMOS Activ
+     -
+   * - 1.43
+     - 1.80
+     - NMOS gate pads from 1.50, contacts from 1.57 to 1.73
+     - Cnt.e, Cnt.d
+   * - 1.80
+     - 1.87
+     - Gap
+     - Gat.d
+   * - 1.87
+     - 2.17
+     - Inner p+ ring stripe
+     -
+   * - 2.17
+     - 2.41
+     - Gap to the NWell edge
+     - NW.f
+   * - 2.41
+     - 2.65
+     - NWell enclosure of the inner n+ ring
+     - NW.e
+   * - 2.65
+     - 2.95
+     - Inner n+ ring stripe
+     -
+   * - 2.95
+     - 3.02
+     - Gap
+     - Gat.d
+   * - 3.02
+     - 3.39
+     - PMOS gate pads to 3.32, contacts from 3.09 to 3.25
+     - Cnt.d, Cnt.e
+   * - 3.39
+     - 4.84
+     - PMOS Activ
+     -
+   * - 4.84
+     - 5.31
+     - Gap, pSD edge at 5.14
+     - pSD.i, pSD.d1
+   * - 5.31
+     - 5.61
+     - Top n+ ring stripe, contacted at y = 5.46 under VDD
+     - Cnt.c
+
+Ring policy
+-----------
+
+Each cell closes both of its rings by itself, so that a cell is ringed alone
+and in any abutment. The p+ ring (Activ with pSD, outside NWell) encloses
+every NMOS and is made of the bottom stripe, the inner p+ stripe and two edge
+segments. The n+ ring (Activ in NWell, without pSD) encloses every PMOS and is
+made of the inner n+ stripe, the top stripe and two edge segments. The edge
+segments are centred on the cell sides, where abutted cells share them. Ring
+stripes and segments are drawn at the ring width of the rule decks.
+
+No GatPoly crosses ring Activ. Each gate is contacted inside its own ring,
+and the NMOS and PMOS gates are joined in Metal1, which crosses an inner
+stripe only where that stripe carries no contact.
+
+Ring Activ must lie within the latch-up distance of a contact, measured along
+the Activ (LU.d, LU.d1). The outer stripes are contacted under the rails. The
+edge segments carry no contact, because their Metal1 would end on the cell
+side, and no Metal1 but the rails may reach a cell side. The inner stripes
+reach the rail contacts through the edge segments within 2.0 um (p+) and
+2.7 um (n+), so a cell up to about 6 um wide needs no inner contact. A wider
+cell gets inner contacts inside the cell, with their Metal1 at least 0.09 um
+from the side and clear of crossing Metal1.
+
+Tap devices
+~~~~~~~~~~~
+
+Every ring is a tap device that the kit's LVS deck extracts. The p+ ring lies
+under a ring-shaped Substrate marker (40/0) with a ``sub!`` text on TEXT
+(63/0) inside the marker, and is extracted as a ``ptap1``. The NWell carries a
+``well`` text on TEXT, and the n+ ring is extracted as an ``ntap1``. A cell
+must contain no other p+ or n+ tie. A plain tie puts the substrate on VSS,
+after which the kit's deck sees each ``ptap1`` with both ends on VSS and
+drops it.
+
+In the schematic each tap is an R element with the tie first and the A and P
+of the ring Activ, where P includes the inner edge of the ring. NMOS bulks
+are on ``sub!`` and PMOS bulks on ``nw``. MOS lines must begin with M, because
+the kit's KLayout reader drops X-prefixed MOS lines without a warning. For a
+four-site cell such as ``hc_inv_1`` the taps read:
+
+.. code-block:: text
+
+   R1 VSS sub! ptap1 A=2.364p P=15.76u
+   R2 VDD nw ntap1 A=2.748p P=18.32u
+
+A and P follow from the width in the cell source by the formula of the row
+module, never from the drawn layout. A is the ring outline, which reaches half
+a ring width beyond each side, less its hole, and P is the perimeter of both.
+Each site adds 0.288 um2 to A and 1.92 um to P of each ring. Where a tap
+region is drawn solid (``hc_tap_1`` and ``hc_fill_1``), A and P are those of
+the solid region.
+
+``signoff extract`` writes the MOS bodies on VDD and VSS and no tap device,
+so the simulation decks need no tap model. The bodies of an extracted netlist
+must be on VDD or VSS only. Abutted rings merge into one ``ptap1`` and one
+``ntap1`` for each merged region, so the tap areas of a cell hold for the
+cell alone and not in a block.
+
+Tap and fill cells
+~~~~~~~~~~~~~~~~~~
+
+``hc_tap_1`` is two sites of solid, fully contacted tap Activ under the same
+markers, which lowers the substrate and well resistance. In a block it is
+placed at both ends of each row and at most 20 um apart (*planned* with the
+routed block). The fill cells
+continue the rails and both rings. One site is too narrow for a ring with a
+hole, so ``hc_fill_1`` draws each ring region as solid tap Activ. A gap of one
+or two sites between ringed cells breaks the kit's DRC, and every gap in a
+row must be filled before routing.
+
+Cells
+-----
+
+Cell names begin with ``hc_``. Each cell is generated from its own source, a
+TOML file with devices, sizes, sensitive pairs and function, and a schematic
+that is written apart from the layout. The LEF is derived from the GDS. The
+nearest kit gate is the one that the critical-charge study and the area,
+delay and power comparison use.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 28 32 26 14
+
+   * - Cell
+     - Function
+     - Nearest kit gate
+     - Status
+   * - ``hc_inv_1``
+     - Y = !A
+     - sg13g2_inv_1
+     - built
+   * - ``hc_tap_1``
+     - Solid contacted ``ptap1`` and ``ntap1``, no logic
+     - sg13g2_fill_2 (area only)
+     - built
+   * - ``hc_fill_1``, ``hc_fill_2``, ``hc_fill_4``
+     - Rails and rings only
+     - sg13g2_fill_1, sg13g2_fill_2, sg13g2_fill_4
+     - built
+   * - ``hc_nand4_1``
+     - Y = !(A & B & C & D)
+     - sg13g2_nand4_1
+     - planned
+   * - ``hc_aoi21_1``
+     - Y = !((A1 & A2) | B1)
+     - sg13g2_a21oi_1
+     - planned
+   * - ``hc_slao22_1``
+     - Static-latched DCVSL, dual-rail AO22
+     - sg13g2_a22oi_1 with sg13g2_inv_1
+     - planned
+   * - ``hc_dcao22_1``
+     - Plain DCVSL twin of ``hc_slao22_1``
+     - sg13g2_a22oi_1 with sg13g2_inv_1
+     - planned
+   * - ``hc_buf_2``, ``hc_tiehi``, ``hc_tielo``, ``hc_nor4_1``,
+       ``hc_oai211_1``, ``hc_aoi22_1``
+     - As named
+     - sg13g2_buf_2, sg13g2_tiehi, sg13g2_tielo, sg13g2_nor4_1,
+       sg13g2_o21ai_1, sg13g2_a22oi_1
+     - planned, after the routed block passes
+
+The placement solver (OR-Tools CP-SAT, one worker, fixed seed) orders and
+flips the NMOS and PMOS columns within the fixed width. The width may be at
+most one site above the least feasible width, which the solver reports. The
+sensitive spacing limit is a hard constraint, and the objective is the
+largest smallest spacing over the sensitive pairs. A cell whose solver ends
+without a proven optimum or without a placement fails the build.
+
+Sensitive nodes are labelled ``sensitive:GROUP:NET`` on TEXT over the node's
+Metal1, and the nets of one group form the pairs. The diffusion of a node is
+each source or drain region on its net, for the solver and the deck alike.
+
+The DCVSL AO22 pair
+-------------------
+
+*Planned.* Both cells compute F = A1 A2 + B1 B2 in dual rail, after the
+static-latched DCVSL gate of A Static Latched DCVSL Circuit for Asynchronous
+Pipeline Schemes (section III.2), resized for 1.2 V ``sg13_lv`` devices.
+``hc_slao22_1`` is the static-latched cell and ``hc_dcao22_1`` its plain DCVSL
+twin.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 12 48
+
+   * - Port
+     - Direction
+     - Meaning
+   * - ``REQ``
+     - input
+     - Low: precharge. High: evaluate.
+   * - ``A1``, ``A1_N``, ``A2``, ``A2_N``, ``B1``, ``B1_N``, ``B2``, ``B2_N``
+     - input
+     - Dual-rail operands, legal only as complementary pairs
+   * - ``Q``, ``Q_N``
+     - output
+     - F and its complement
+   * - ``DONE``
+     - output
+     - High once the result is at Q and Q_N, low in precharge
+
+While REQ is low, P1 and P2 precharge n1 and n2. When REQ rises, the NMOS
+tree above the REQ-gated foot discharges n2 if F is true (A1 A2 in parallel
+with B1 B2) and n1 if F is false ((A1_N + A2_N)(B1_N + B2_N)). Cross-coupled
+PMOS keepers of 0.50 um (the keeper of n1 gated by n2, and the reverse) hold
+the rail that was not discharged at VDD through the hold phase in both
+cells. Without them that rail floats and is coupled above VDD.
+
+In ``hc_slao22_1``, n1 and n2 drive gates only. PMOS T1', gated by n2, sets Q
+in the cross-coupled inverter latch (x, y) when n2 falls, and PMOS T1, gated
+by n1, sets Q_N when n1 falls. In precharge both are off and the latch holds
+the last result. DONE is an OAI22 of (n2, Q_N) and (n1, Q). It rises only
+after a rail has fallen and the latch shows the same value.
+
+In ``hc_dcao22_1``, Q and Q_N are inverters on n2 and n1 and there is no
+latch. Both outputs are low in precharge (the spacer). DONE is Q OR Q_N,
+formed from the outputs themselves, because a DONE taken from n1 and n2 can
+rise before a heavily loaded output has crossed.
+
+The operands must be stable from before REQ rises until after REQ falls. The
+Liberty of both cells carries a setup constraint to REQ rising and a hold
+constraint to REQ falling on each operand. Apart from these constraints,
+``hc_slao22_1`` is modelled as a latch enabled by REQ with F as data, and
+``hc_dcao22_1`` as combinational logic with a precharge. In sign-off both
+carry ``precharge = "!REQ"`` and ``legal`` with the four complementary pairs.
+
+The sensitive pairs are (n1, n2) in both cells and (x, y) in
+``hc_slao22_1``.
+
+The evaluate-twice testbench evaluates twice in a row at each corner, once to
+the opposite result and once to the same result. Each run is made with the
+largest load of the Liberty tables on Q and then on Q_N, and the least load
+on the other outputs.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 70 30
+
+   * - Limit
+     - Cells
+   * - The output that carries the new result crosses VDD/2 at least 20 ps
+       before DONE rises.
+     - both
+   * - Q and Q_N do not cross VDD/2 when the result is unchanged.
+     - ``hc_slao22_1``
+   * - n1 and n2 are never both below VDD/2.
+     - both
+   * - Neither n1 nor n2 rises above VDD + 0.1 V.
+     - both
+
+Corners
+-------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 20 25 25 30
+
+   * - Corner
+     - Supply
+     - Temperature
+     - Status
+   * - tt
+     - 1.20 V
+     - 25 C
+     - in use
+   * - ss
+     - 1.08 V
+     - 125 C
+     - in use
+   * - ff
+     - 1.32 V
+     - -40 C
+     - planned, added with the remaining cells
+
+The project's testbenches and the critical-charge study run at each corner.
+Liberty is written for each corner (*planned*) with the thresholds and the
+7 x 7 index grids of the sg13g2_stdcell Liberty. An arc whose delay depends
+on its side inputs gets one ``when`` table for each side state, with the
+slowest as the default table, and constraints use a 4 x 4 grid.
+
+Rule decks
+----------
+
+*Planned.* You run all three decks on each top cell of a layout with::
+
+   python -m hullcheck check LAYOUT.gds [--cell NAME] [--kit]
+
+The command writes a KLayout report database (``.lyrdb``) for the marker
+browser and prints one line for each cell and rule. It exits 1 on any
+violation and 2 when a deck cannot run. The limits are kept once, in
+``decks/limits.toml``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 18 62 20
+
+   * - Rule
+     - Flagged
+     - Limit
+   * - RING.closed
+     - An NMOS channel outside the hole of a p+ ring, or a PMOS channel
+       outside the hole of an n+ ring in NWell
+     - closed ring
+   * - RING.width
+     - Ring Activ narrower than the ring width
+     - 0.30 um
+   * - RING.distance
+     - A point of MOS Activ farther than the limit from its ring's Activ
+     - 1.5 um
+   * - TAP.seen
+     - Tap Activ that the kit's LVS deck does not extract as part of a
+       ``ptap1`` or ``ntap1``. For each connected tap region, the drawn
+       Activ area is compared with the sum of A of the devices extracted
+       from it.
+     - 0.1 um2 for each region
+   * - TAP.net
+     - A ``ptap1`` whose tie is not on VSS, an ``ntap1`` whose tie is not on
+       VDD, or a tie on a signal
+     - none allowed
+   * - TAP.well
+     - An NWell or substrate region that no tap device reaches
+     - none allowed
+   * - SENS.spacing
+     - Source or drain diffusion of one net of a sensitive pair closer than
+       the limit to that of the other net
+     - 1.0 um
+
+The TAP.seen tolerance is absolute and lies below the least Activ area of
+the layout rules (Act.d, 0.122 um2), so a hidden tap of legal size always
+shows. A tolerance relative to the whole tie net would let a block hide most
+of one ring.
+
+``rings.drc`` works on layers alone. A ring is closed when its Activ polygon
+has a hole, and a gap cut anywhere removes the hole, so each device inside is
+flagged.
+
+``taps.lvs`` runs the kit's LVS deck (``sg13g2.lvs``) from its place in the
+PDK in net-only mode and compares the extracted taps with the tap regions of
+the layout. It does not copy the kit's deck. A tap drops out of the
+extracted netlist, while the kit's DRC stays silent, when its label is
+missing or on another layer, when EXTBlock, RES, PolyRes, Recog, TRANS or
+SalBlock covers it, or when the NWell lacks its ``well`` label. Each of these
+is a case of TAP.seen. A ``ptap1`` tied to VDD in Metal1 passes signoff's LVS
+and is a case of TAP.net.
+
+``sensitive.lvs`` extracts connectivity (Activ through Cont, Metal1, Via1 and
+Metal2), maps the ``sensitive:`` labels to nets and measures the spacing of
+the two nets' source and drain regions.
+
+Each rule has a clean and a violating case in ``tests/cases/``, drawn by
+Python. A gap cut into a ring must be flagged, and so must a sensitive pair
+moved 0.005 um inside its limit, whose clean twin sits exactly at the limit.
+
+Kit scan
+~~~~~~~~
+
+*Planned.* With ``--kit`` the decks run over every cell of
+``sg13g2_stdcell.gds`` and write ``reports/kit_scan.md``, which gives for each
+cell and rule a pass, a fail with its count, or not applicable with the
+reason. Kit cells have plain tie stripes and no closed rings, so RING.closed
+flags each kit cell that has a transistor and TAP.seen each plain tie, and
+the report says so. The findings are compared with
+``tests/cases/kit_scan_expected.txt``, which is written by reading each
+finding against the layout. The command then exits 0 when they are equal, 1
+when they differ and 2 when a deck cannot run.
+
+Critical-charge study
+---------------------
+
+*Planned.* The study runs on the netlists that ``signoff extract`` writes,
+for the project's cells and for the nearest kit gates, as a sign-off bench.
+A double-exponential current is injected at one node::
+
+   I(t) = I0 (exp(-t/tf) - exp(-t/tr)),  tr = 5 ps,  tf = 50 ps
+
+Its charge is I0 (tf - tr).
+
+- The struck nodes are the nets that touch a source or drain diffusion,
+  except VDD and VSS.
+- The current direction follows the diffusion type of the struck node. For
+  n+ diffusion the current flows out of the node to VSS, and for p+
+  diffusion it flows from VDD into the node. A net that touches both is
+  struck in each direction in turn.
+- Input states that leave the same devices conducting around the struck
+  node are merged, and the merged list and its count are printed.
+- ``hc_slao22_1`` and ``hc_dcao22_1`` are measured in precharge (REQ low)
+  and in hold (REQ high, evaluated, operands steady).
+- A storage cell is first written with each stored value by a full
+  evaluation and then put in the state under test. A run without charge
+  comes first and must keep the state, or the bench fails.
+- An upset is any output crossing VDD/2, with a load of four ``hc_inv_1``
+  inputs, or any stored state that has flipped 2 ns after the strike. The
+  same definition applies to the project's cells and the kit gates.
+- The search tries 1,000 fC first, and a node that does not upset there is
+  reported as above 1,000 fC. Otherwise the search bisects on a log scale
+  down to 0.1 fC, starting from the node's extracted C VDD / 2, until the
+  bracket is within 2 %. An upset at 0.1 fC is
+  reported as below 0.1 fC and fails the bench.
+- All strikes of one cell and corner run in one ngspice process, in one
+  ``.control`` loop, and cells run side by side.
+
+The report gives the critical charge for each node, state and direction, the
+least value for each cell, and its ratio to the nearest kit gate at the same
+corner. The method is checked at one point against a calculation: an ideal
+10 fF capacitor with no restoring device, holding 1 at 1.2 V with the
+current drawn out of it, upsets at C VDD / 2 = 6.0 fC.
+
+Routed block and next release
+-----------------------------
+
+*Planned.* OpenROAD places and routes a block that uses every row cell on
+``hc_site``, fills each gap with ``hc_fill_*`` cells before routing, and
+signoff holds the merged GDS to DRC and LVS. In the next release the block
+grows into an asynchronous FIFO stage after Design of an Asynchronous Library
+and an Interface for Heterogeneous Systems (section III) and the dual-rail,
+half-handshake pipeline of A Static Latched DCVSL Circuit for Asynchronous
+Pipeline Schemes (section IV). It adds a Muller C-element (``hc_c2_1``) and a
+completion gate.

@@ -1,0 +1,97 @@
+# hullcheck command line
+import argparse
+import json
+import os
+import sys
+import time
+from pathlib import Path
+
+from . import kitlvs, lef, sources, verilog
+from .layout import draw, place
+
+
+def build_cells(arguments):
+    out = Path(arguments.out)
+    (out / "gds").mkdir(parents=True, exist_ok=True)
+    (out / "place").mkdir(parents=True, exist_ok=True)
+    cells = select(arguments)
+    for cell in cells:
+        start = time.perf_counter()
+        layout, report = draw.generate(cell)
+        draw.write_gds(layout, out / "gds" / f"{cell.name}.gds")
+        (out / "place" / f"{cell.name}.json").write_text(json.dumps(report, indent=1) + "\n")
+        least = report.get("least_sites")
+        note = f", least {least}" if least is not None else ""
+        print(f"cell {cell.name}: {cell.sites} sites ({cell.width:.2f} x 5.46 um{note}) "
+              f"in {time.perf_counter() - start:.2f} s", flush=True)
+    return 0
+
+
+def build_lef(arguments):
+    out = Path(arguments.out)
+    out.mkdir(parents=True, exist_ok=True)
+    (out / f"{lef.SITE}.lef").write_text(lef.site_lef())
+    for cell in select(arguments):
+        lef.write(Path(arguments.gds) / f"{cell.name}.gds", cell, out)
+        print(f"lef {cell.name}", flush=True)
+    return 0
+
+
+def build_verilog(arguments):
+    for cell in select(arguments):
+        verilog.write(cell, arguments.out)
+        print(f"verilog {cell.name}", flush=True)
+    return 0
+
+
+def kit_lvs(arguments):
+    names = [cell.name for cell in select(arguments)]
+    results = kitlvs.run_all(names, arguments.gds, arguments.cells, arguments.out, arguments.jobs)
+    failed = sorted(name for name, verdict in results.items() if verdict != "pass")
+    if failed:
+        print(f"kit lvs: {len(failed)} of {len(results)} cells do not match: {', '.join(failed)}")
+        return 1
+    print(f"kit lvs: all {len(results)} cells match")
+    return 0
+
+
+def select(arguments):
+    cells = sources.load_all(arguments.cells)
+    if not cells:
+        raise sources.SourceError(f"{arguments.cells}: no cell sources")
+    if arguments.cell:
+        chosen = [cell for cell in cells if cell.name in arguments.cell]
+        missing = set(arguments.cell) - {cell.name for cell in chosen}
+        if missing:
+            raise sources.SourceError(f"no source for {', '.join(sorted(missing))}")
+        return chosen
+    return cells
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(prog="python -m hullcheck")
+    commands = parser.add_subparsers(dest="command", required=True)
+    for name, function, default_out in (("cells", build_cells, "build"),
+                                        ("lef", build_lef, "build/lef"),
+                                        ("verilog", build_verilog, "build/verilog"),
+                                        ("kit-lvs", kit_lvs, "build/kitlvs")):
+        command = commands.add_parser(name)
+        command.add_argument("--cells", default="cells", help="folder of cell sources")
+        command.add_argument("--cell", action="append", help="only this cell (repeatable)")
+        command.add_argument("--out", default=default_out)
+        if name in ("lef", "kit-lvs"):
+            command.add_argument("--gds", default="build/gds")
+        if name == "kit-lvs":
+            command.add_argument("--jobs", type=int, default=os.cpu_count() or 1)
+        command.set_defaults(function=function)
+    arguments = parser.parse_args(argv)
+    try:
+        return arguments.function(arguments)
+    except (sources.SourceError, place.PlacementError, draw.DrawError, lef.LefError,
+            verilog.VerilogError, kitlvs.KitLvsError) as error:
+        print(f"error: {error}", file=sys.stderr)
+        return 2
+
+
+if __name__ == "__main__":
+    sys.exit(main())

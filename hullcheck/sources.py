@@ -1,0 +1,177 @@
+# Cell sources
+"""Read and check cells/NAME.toml and the schematic beside it."""
+
+import re
+import tomllib
+from dataclasses import dataclass, field
+from pathlib import Path
+
+from . import KIT
+from .row import ROW, ring_tap, solid_tap
+
+KINDS = ("logic", "tap", "fill")
+DEVICE_TYPES = {"nmos": "sg13_lv_nmos", "pmos": "sg13_lv_pmos"}
+
+
+class SourceError(Exception):
+    pass
+
+
+@dataclass
+class Device:
+    name: str
+    type: str
+    gate: str
+    source: str
+    drain: str
+    width: float
+
+
+@dataclass
+class Cell:
+    name: str
+    kind: str
+    sites: int
+    ports: list
+    inputs: list = field(default_factory=list)
+    outputs: list = field(default_factory=list)
+    function: dict = field(default_factory=dict)
+    nearest_kit: str = ""
+    devices: list = field(default_factory=list)
+    sensitive: list = field(default_factory=list)
+    path: Path = None
+
+    @property
+    def width(self):
+        return ROW.width(self.sites)
+
+    @property
+    def solid(self):
+        """Tap regions drawn solid: the tap cell, and fill cells too narrow for a ring hole."""
+        return self.kind == "tap" or (self.kind == "fill" and self.sites < 2)
+
+    def taps(self):
+        return solid_tap(self.sites) if self.solid else ring_tap(self.sites)
+
+
+def load(path):
+    path = Path(path)
+    if not path.is_file():
+        raise SourceError(f"{path}: no such cell source")
+    try:
+        data = tomllib.loads(path.read_text())
+    except (tomllib.TOMLDecodeError, UnicodeDecodeError) as error:
+        raise SourceError(f"{path}: not a readable TOML file ({error})") from None
+
+    def need(key, kind):
+        if key not in data:
+            raise SourceError(f"{path}: missing key '{key}'")
+        if not isinstance(data[key], kind):
+            raise SourceError(f"{path}: '{key}' must be {kind.__name__}")
+        return data[key]
+
+    known = {"name", "kit", "kind", "sites", "ports", "inputs", "outputs", "function",
+             "nearest_kit", "device", "sensitive"}
+    unknown = sorted(set(data) - known)
+    if unknown:
+        raise SourceError(f"{path}: unknown key {unknown[0]}")
+    kit = need("kit", str)
+    if kit != KIT:
+        raise SourceError(f"{path}: kit '{kit}' is not {KIT}, the only kit hullcheck draws for")
+    name = need("name", str)
+    if name != path.stem:
+        raise SourceError(f"{path}: name '{name}' differs from the file name")
+    if not name.startswith("hc_"):
+        raise SourceError(f"{path}: cell names start with hc_")
+    kind = need("kind", str)
+    if kind not in KINDS:
+        raise SourceError(f"{path}: kind '{kind}' is not one of {', '.join(KINDS)}")
+    sites = need("sites", int)
+    if sites < 1:
+        raise SourceError(f"{path}: sites must be at least 1")
+    cell = Cell(name=name, kind=kind, sites=sites, ports=need("ports", list), path=path,
+                inputs=data.get("inputs", []), outputs=data.get("outputs", []),
+                function=data.get("function", {}), nearest_kit=data.get("nearest_kit", ""),
+                sensitive=data.get("sensitive", []))
+    for port in ("VDD", "VSS"):
+        if port not in cell.ports:
+            raise SourceError(f"{path}: port {port} missing")
+    for pin in cell.inputs + cell.outputs:
+        if pin not in cell.ports:
+            raise SourceError(f"{path}: pin {pin} is not in ports")
+    for output in cell.outputs:
+        if output not in cell.function:
+            raise SourceError(f"{path}: output {output} has no function")
+
+    # devices
+    for number, entry in enumerate(data.get("device", [])):
+        try:
+            device = Device(**entry)
+        except TypeError as error:
+            raise SourceError(f"{path}: device {number + 1}: {error}") from None
+        if device.type not in DEVICE_TYPES:
+            raise SourceError(f"{path}: device {device.name}: type '{device.type}' is not nmos or pmos")
+        limit = ROW.nmos_max_finger if device.type == "nmos" else ROW.pmos_max_finger
+        if not 0.15 <= device.width <= limit + 1e-9:
+            raise SourceError(f"{path}: device {device.name}: width {device.width} um outside 0.15 to {limit} um")
+        cell.devices.append(device)
+    if kind == "logic" and not cell.devices:
+        raise SourceError(f"{path}: a logic cell needs devices")
+    if kind != "logic" and cell.devices:
+        raise SourceError(f"{path}: a {kind} cell holds no devices")
+    return cell
+
+
+def load_all(folder="cells"):
+    return [load(path) for path in sorted(Path(folder).glob("hc_*.toml"))]
+
+
+# Schematic reading, for the checks on the written schematic
+_VALUE = re.compile(r"^([0-9.eE+-]+)([a-zA-Z]*)$")
+_SCALE = {"": 1.0, "u": 1e-6, "n": 1e-9, "p": 1e-12, "f": 1e-15, "m": 1e-3}
+
+
+def spice_value(text):
+    match = _VALUE.match(text)
+    if not match or match.group(2).lower() not in _SCALE:
+        raise SourceError(f"cannot read value '{text}'")
+    return float(match.group(1)) * _SCALE[match.group(2).lower()]
+
+
+def read_schematic(path):
+    """Return (ports, elements) of the one subcircuit in a schematic file."""
+    path = Path(path)
+    if not path.is_file():
+        raise SourceError(f"{path}: no such schematic")
+    lines = []
+    for raw in path.read_text().splitlines():
+        if raw.startswith("+") and lines:
+            lines[-1] += " " + raw[1:]
+        else:
+            lines.append(raw)
+    ports, elements, open_subckt = None, [], False
+    for line in lines:
+        words = line.split()
+        if not words or words[0].startswith("*"):
+            continue
+        head = words[0].lower()
+        if head == ".subckt":
+            ports = words[2:]
+            open_subckt = True
+        elif head == ".ends":
+            open_subckt = False
+        elif open_subckt and head[0] in "mr":
+            params = {}
+            positional = []
+            for word in words[1:]:
+                if "=" in word:
+                    key, value = word.split("=", 1)
+                    params[key.lower()] = spice_value(value)
+                else:
+                    positional.append(word)
+            elements.append((words[0], positional, params))
+        elif open_subckt:
+            raise SourceError(f"{path}: cannot read line '{line}'")
+    if ports is None or open_subckt:
+        raise SourceError(f"{path}: no complete .SUBCKT")
+    return ports, elements

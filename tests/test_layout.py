@@ -1,0 +1,101 @@
+# Generated layout against the row rules
+import hashlib
+
+import klayout.db as db
+import pytest
+
+from hullcheck.layout import draw, rules
+from hullcheck.row import ROW
+
+
+def test_every_cell_passes_self_checks(cells, generated):
+    for name, (layout, _) in generated.items():
+        errors = rules.check(layout, layout.top_cell(), cells[name])
+        print(f"{name}: {errors or 'clean'}")
+        assert errors == []
+
+
+def test_no_metal1_but_rails_reaches_a_side(cells, generated):
+    for name, (layout, _) in generated.items():
+        assert rules.side_metal(layout, layout.top_cell(), cells[name].width) == [], name
+
+
+def test_side_metal_is_caught():
+    layout = db.Layout()
+    layout.dbu = 0.001
+    cell = layout.create_cell("probe")
+    canvas = draw.Canvas(layout, cell)
+    canvas.box("Metal1", 0.0, 1.0, 0.30, 1.30)
+    assert len(rules.side_metal(layout, cell, 1.92)) == 1
+    canvas.box("Metal1", 1.60, 2.0, 1.92, 2.30)
+    assert len(rules.side_metal(layout, cell, 1.92)) == 2
+
+
+def test_fill_1_has_no_ring_notch(cells, generated):
+    layout, _ = generated["hc_fill_1"]
+    assert rules.ring_notches(layout, layout.top_cell()) == []
+
+
+def test_one_site_ring_with_hole_is_caught():
+    layout = db.Layout()
+    layout.dbu = 0.001
+    cell = layout.create_cell("probe")
+    draw.Canvas(layout, cell).region("Activ", draw.ring_region(0.48, -0.15, 2.17, solid=False))
+    assert rules.ring_notches(layout, cell) != []
+    wide = layout.create_cell("wide")
+    draw.Canvas(layout, wide).region("Activ", draw.ring_region(0.96, -0.15, 2.17, solid=False))
+    assert rules.ring_notches(layout, wide) == []
+
+
+def test_pins_have_two_landing_points(cells, generated):
+    for name, (layout, _) in generated.items():
+        cell = cells[name]
+        boxes = rules.pin_boxes(layout, layout.top_cell())
+        for pin in cell.inputs + cell.outputs:
+            points = sum((rules.landing_points(box, cell.sites) for box in boxes[pin]), [])
+            print(f"{name}.{pin}: {len(points)} landing points")
+            assert len(points) >= 2
+
+
+def test_landing_point_limits():
+    x, y = ROW.m2_track(1), ROW.m1_track(4)
+    half = rules.LANDING / 2
+    exact = (x - half, y - half, x + half, y + half)
+    assert rules.landing_points(exact, 4) == [(x, y)]
+    short = (x - half + 0.005, y - half, x + half, y + half)
+    assert rules.landing_points(short, 4) == []
+
+
+def test_missing_landing_is_reported():
+    layout = db.Layout()
+    layout.dbu = 0.001
+    cell = layout.create_cell("probe")
+    canvas = draw.Canvas(layout, cell)
+    x, y = ROW.m2_track(1), ROW.m1_track(4)
+    canvas.box("Metal1.pin", x - 0.145, y - 0.145, x + 0.145, y + 0.145)
+    canvas.text("Metal1.text", "A", x, y)
+    errors = rules.pin_landings(layout, cell, 4, ["A", "B"])
+    assert errors == ["pin A has 1 Via1 landing points; two are needed",
+                      "pin B has no labelled Metal1 pin shape"]
+
+
+def test_two_runs_give_identical_gds(cells, tmp_path):
+    digests = []
+    for run in range(2):
+        path = tmp_path / f"run{run}.gds"
+        layout, _ = draw.generate(cells["hc_inv_1"])
+        draw.write_gds(layout, path)
+        digests.append(hashlib.sha256(path.read_bytes()).hexdigest())
+    assert digests[0] == digests[1]
+
+
+def test_rings_are_tap_devices(cells, generated):
+    for name, (layout, _) in generated.items():
+        top = layout.top_cell()
+        texts = {shape.text.string for shape in top.shapes(layout.find_layer(63, 0)).each() if shape.is_text()}
+        assert texts == {"sub!", "well"}, name
+        substrate = db.Region(top.shapes(layout.find_layer(40, 0)))
+        activ = db.Region(top.shapes(layout.find_layer(1, 0)))
+        psd = db.Region(top.shapes(layout.find_layer(14, 0)))
+        p_ring = activ & psd & db.Region(db.Box(-1000, -1000, 100000, int(ROW.nwell_bottom * 1000)))
+        assert (p_ring - substrate).is_empty(), name

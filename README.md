@@ -1,0 +1,49 @@
+# hullcheck
+
+hullcheck is a set of extra KLayout rule decks, with Python drivers, for upset-tolerant, guard-ringed standard cells on the IHP SG13G2 PDK. It catches what the kit's own DRC and LVS decks do not: guard rings that are not closed or lie too far from their devices, tap devices that LVS does not see or sees on the wrong nets, and labelled charge-sensitive node pairs drawn closer than their minimum spacing.
+
+The decks are proved on a small library of the project's own, drawn on a 5.46 um row (13 Metal1 tracks) in which every cell closes a p+ ring around its NMOS and an n+ ring around its PMOS. Both rings are tap devices (`ptap1` and `ntap1`) that the kit's LVS deck extracts. A critical-charge study compares the cells with the nearest gates of the kit's sg13g2_stdcell. The row, the ring policy and the limits are given in `doc/specification.rst`, and the design review in `doc/design_review.rst`.
+
+## Set-up
+
+You need the tools of an IHP SG13G2 open-source flow on `PATH` (KLayout, Magic, Netgen, ngspice and OpenROAD), the kit under `$PDK_ROOT/ihp-sg13g2`, and `signoff`, the sign-off command that judges what the project builds. Python packages are pinned in `requirements.txt`; `.ci/run` shows the whole installation.
+
+```
+make        # build every cell (GDS, LEF, Verilog) and compare each with its schematic in the kit's LVS deck
+make test   # the above, then pytest, the extraction, and a whole signoff run
+```
+
+Everything is built into `build/`, which is never committed. `lef/` and `verilog/` hold the committed views, and signoff compares them with the rebuilt ones. After a deliberate change of a cell, `make views` copies the rebuilt views over the committed ones.
+
+## Sign-off
+
+`signoff run signoff/hullcheck.toml` is the project's sign-off. Only a run whose last line is `SIGNOFF PASS` is signed off. A run that ends in `SIGNOFF OPEN` has failed only on items listed in `signoff/pending`, which CI prints after each run. That list also holds every cell, deck, fault, study and report of the specification that is not built yet, so the library is complete only when the list is empty.
+
+## Cells
+
+Each cell is generated from two sources in `cells/`. `NAME.toml` gives the devices, the width in sites and the function. `NAME.spice` is the schematic, written apart from the layout. Its taps are R elements whose A and P follow from the cell's width by the formula in `hullcheck/row.py`.
+
+| cell | function | sites | area (um2) | nearest kit cell | kit area (um2) |
+|---|---|---|---|---|---|
+| `hc_inv_1` | Y = !A | 4 | 10.48 | sg13g2_inv_1 | 5.44 |
+| `hc_tap_1` | solid, fully contacted ptap1 and ntap1 | 2 | 5.24 | sg13g2_fill_2 | 3.63 |
+| `hc_fill_1` | rails and solid ring regions | 1 | 2.62 | sg13g2_fill_1 | 1.81 |
+| `hc_fill_2` | rails and rings | 2 | 5.24 | sg13g2_fill_2 | 3.63 |
+| `hc_fill_4` | rails and rings | 4 | 10.48 | sg13g2_fill_4 | 7.26 |
+
+The areas are the `area_um2` figures of the signoff run that CI makes; the kit's are its LEF sizes.
+
+## Command line
+
+| command | what it does |
+|---|---|
+| `python -m hullcheck cells` | draws every cell into `build/gds` and writes the placement report to `build/place` |
+| `python -m hullcheck lef` | writes `build/lef` from the GDS alone |
+| `python -m hullcheck verilog` | writes the functional models into `build/verilog` |
+| `python -m hullcheck kit-lvs` | runs the kit's LVS deck, flat, on each cell against its schematic, one run folder a cell |
+
+Each command exits 2 with a message on a missing or unreadable source.
+
+## Packages
+
+Placement uses OR-Tools CP-SAT (`ortools`), which is served, so no substitute was needed for it.

@@ -4,9 +4,9 @@ BUILD := build
 JOBS ?= $(shell nproc)
 CONFIG := signoff/hullcheck.toml
 
-.PHONY: all cells verilog views extract kit-lvs pytest signoff test clean
+.PHONY: all cells verilog views extract kit-lvs decks cases pytest signoff test clean
 
-all: cells verilog kit-lvs
+all: cells verilog kit-lvs decks
 
 cells:
 	$(PYTHON) -m hullcheck cells --out $(BUILD)
@@ -26,6 +26,15 @@ extract: cells
 kit-lvs: cells
 	$(PYTHON) -m hullcheck kit-lvs --gds $(BUILD)/gds --out $(BUILD)/kitlvs --jobs $(JOBS)
 
+# the three hullcheck decks on every library cell
+decks: cells
+	$(PYTHON) -m hullcheck check $(BUILD)/gds/library.gds --work $(BUILD)/check/library --report $(BUILD)/check/library.lyrdb
+
+# every deck case, with its hits
+cases:
+	$(PYTHON) tests/cases/layouts.py $(BUILD)/cases/cases.gds
+	-$(PYTHON) -m hullcheck check $(BUILD)/cases/cases.gds --work $(BUILD)/check/cases --report $(BUILD)/check/cases.lyrdb
+
 pytest: cells verilog extract
 	$(PYTHON) -m pytest -q -rA tests
 
@@ -34,7 +43,7 @@ signoff: cells verilog
 	@status=0; signoff run $(CONFIG) || status=$$?; \
 	echo "pending items (signoff/pending):"; cat signoff/pending; exit $$status
 
-test: pytest kit-lvs signoff
+test: pytest kit-lvs decks signoff
 
 clean:
 	rm -rf $(BUILD)

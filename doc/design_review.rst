@@ -87,9 +87,10 @@ Findings
        constraint, and the objective is the largest smallest spacing at a
        width of at most one site above the least feasible width.
      - ``tests/test_place.py`` (least feasible width found, an infeasible
-       width fails). The solver test with a pair that only a source-side
-       placement separates comes with the DCVSL cells, and the deck run on
-       each library cell with the spacing deck.
+       width fails), and ``make decks`` on every library cell in CI. The
+       spacing deck measures every source or drain region of a net
+       (``tests/test_decks.py``). The solver test with a pair that only a
+       source-side placement separates comes with the DCVSL cells.
    * - R6
      - In ``hc_aoi22_1`` with A1 falling and A2 = 1, the delays for
        B1 B2 = 00 and 01 differ by 25 to 33 % at 0.3 pF. signoff compares a
@@ -111,8 +112,8 @@ Findings
        exits 0 when they are equal, 1 when they differ and 2 when a deck
        cannot run. The scan stays out of ``make decks``, and the kit's LVS
        deck runs once on a top cell that holds all kit cells apart.
-     - A test with the expected list changed by one finding, which must exit
-       1, comes with the kit scan.
+     - ``make decks`` runs the library alone. A test with the expected list
+       changed by one finding, which must exit 1, comes with the kit scan.
    * - R8
      - A contact on a ring edge segment needs about 0.30 x 0.30 um of Metal1
        (M1.d), which ends on the cell side, and signoff's lef check refuses
@@ -143,8 +144,8 @@ Findings
      - TAP.seen compares the drawn tap Activ with the A of the extracted
        devices. Its first form, per tie net within 1 %, still missed a hidden
        ring in a block and was replaced (D3).
-     - A partly covered case beside a fully covered one comes with the tap
-       deck.
+     - ``tests/test_decks.py``: each hiding layer over the whole p+ ring and
+       over its inner stripe alone, and the ``tap_unseen`` fault of signoff.
    * - R11
      - Tap A and P grow with the cell width, so a schematic written before
        the solver chooses the width cannot match the layout.
@@ -163,10 +164,10 @@ Findings
 Later cases
 -----------
 
-Four more cases were found after the architecture had been fixed. Each lies
-in a part that is not built yet. Its rule has been added to the
-Specification, and the case stands in the pending list until that part is
-built and its test passes.
+Four more cases were found after the architecture had been fixed. Each rule
+has been added to the Specification. D3 is met by the tap deck. The other
+three lie in parts that are not built yet, and each stands in the pending
+list until that part is built and its test passes.
 
 .. list-table::
    :header-rows: 1
@@ -210,10 +211,11 @@ built and its test passes.
        inverter's ring of about 2.4 um2 lowers the extracted area by
        0.94 %, and TAP.seen passes with most of that ring unseen.
      - Wrong result
-     - TAP.seen compares each connected tap region on its own, within a
-       fixed absolute tolerance below the least legal Activ area. Rule in
-       the Specification, section Rule decks. Case in the pending list.
-     - Comes with the tap deck.
+     - TAP.seen compares each connected tap region on its own, within
+       0.1 um2, below the least legal Activ area (Act.d). Rule in the
+       Specification, section Rule decks.
+     - ``tests/test_decks.py``: EXTBlock over 0.090 um2 of a ring passes and
+       over 0.105 um2 is flagged.
    * - D4
      - In ``hc_nor4_1`` with all inputs at 0, the inner nodes of the PMOS
        stack hold 1 but touch only p+ diffusion in an NWell at VDD. A strike

@@ -11,9 +11,10 @@ with full rings (the sg13g2_stdcell row is 3.78 um high and has tap stripes
 but no closed rings), and on a critical-charge study of those cells against
 the nearest sg13g2_stdcell gates.
 
-The row, the layout generator and the first group of cells (with schematics
-and LEF) are built, and signoff's drawn checks (drc, abutment, lvs, pex, lef,
-original and rebuilt) run on them. Parts marked *planned* are not built yet.
+The row, the layout generator, the first group of cells (with schematics
+and LEF) and the three decks with their cases are built, and signoff's drawn
+checks (drc, abutment, lvs, pex, lef, original and rebuilt) run on the
+cells. Parts marked *planned* are not built yet.
 Each of them stands in the pending list of sign-off until it is built, and
 only ``SIGNOFF PASS`` counts as signed off.
 
@@ -372,14 +373,26 @@ slowest as the default table, and constraints use a 4 x 4 grid.
 Rule decks
 ----------
 
-*Planned.* You run all three decks on each top cell of a layout with::
+You run all three decks on each top cell of a layout with::
 
-   python -m hullcheck check LAYOUT.gds [--cell NAME] [--kit]
+   python -m hullcheck check LAYOUT.gds [--cell NAME] [--report FILE.lyrdb]
 
 The command writes a KLayout report database (``.lyrdb``) for the marker
-browser and prints one line for each cell and rule. It exits 1 on any
-violation and 2 when a deck cannot run. The limits are kept once, in
-``decks/limits.toml``.
+browser and prints one line for each cell and rule: pass, fail with the
+count, or not applicable with the reason (a fill cell has no device to
+judge). It exits 0 when the layout is clean, 1 on any violation and 2 when a
+deck cannot run. A missing or unreadable file, a cell that is not there, a
+``sensitive:`` label that is garbled, repeated or without its partner, and a
+deck that crashes each give a message and exit 2. The limits are kept once,
+in ``decks/limits.toml``. ``make decks`` runs the command on every library
+cell.
+
+Each deck also runs on its own from KLayout::
+
+   klayout -b -r decks/rings.drc -rd input=CELL.gds -rd topcell=NAME -rd report=rings.lyrdb
+
+The ring and tap decks run once on a scan cell that holds every checked cell
+apart, so the kit's LVS deck starts only once for a whole library.
 
 .. list-table::
    :header-rows: 1
@@ -396,7 +409,8 @@ violation and 2 when a deck cannot run. The limits are kept once, in
      - Ring Activ narrower than the ring width
      - 0.30 um
    * - RING.distance
-     - A point of MOS Activ farther than the limit from its ring's Activ
+     - A point of a MOS channel farther than the limit from the nearest
+       ring Activ of its kind
      - 1.5 um
    * - TAP.seen
      - Tap Activ that the kit's LVS deck does not extract as part of a
@@ -409,7 +423,8 @@ violation and 2 when a deck cannot run. The limits are kept once, in
        VDD, or a tie on a signal
      - none allowed
    * - TAP.well
-     - An NWell or substrate region that no tap device reaches
+     - A MOS whose nearest tap region of its kind holds no tap device on
+       the MOS body net
      - none allowed
    * - SENS.spacing
      - Source or drain diffusion of one net of a sensitive pair closer than
@@ -427,7 +442,9 @@ flagged.
 
 ``taps.lvs`` runs the kit's LVS deck (``sg13g2.lvs``) from its place in the
 PDK in net-only mode and compares the extracted taps with the tap regions of
-the layout. It does not copy the kit's deck. A tap drops out of the
+the layout. It does not copy the kit's deck. The kit's deck gives each tap
+device a place (the centre of its box), and a device is credited to the
+smallest drawn tap region of its kind whose box holds that place. A tap drops out of the
 extracted netlist, while the kit's DRC stays silent, when its label is
 missing or on another layer, when EXTBlock, RES, PolyRes, Recog, TRANS or
 SalBlock covers it, or when the NWell lacks its ``well`` label. Each of these

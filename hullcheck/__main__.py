@@ -15,15 +15,21 @@ def build_cells(arguments):
     (out / "gds").mkdir(parents=True, exist_ok=True)
     (out / "place").mkdir(parents=True, exist_ok=True)
     cells = select(arguments)
+    library = draw.new_layout()
     for cell in cells:
         start = time.perf_counter()
         layout, report = draw.generate(cell)
         draw.write_gds(layout, out / "gds" / f"{cell.name}.gds")
+        library.create_cell(cell.name).copy_tree(layout.top_cell())
         (out / "place" / f"{cell.name}.json").write_text(json.dumps(report, indent=1) + "\n")
         least = report.get("least_sites")
         note = f", least {least}" if least is not None else ""
         print(f"cell {cell.name}: {cell.sites} sites ({cell.width:.2f} x 5.46 um{note}) "
               f"in {time.perf_counter() - start:.2f} s", flush=True)
+
+    # one file with every cell as a top cell, for the decks
+    if not arguments.cell:
+        draw.write_gds(library, out / "gds" / "library.gds")
     return 0
 
 
@@ -69,6 +75,10 @@ def select(arguments):
 
 
 def main(argv=None):
+    argv = sys.argv[1:] if argv is None else argv
+    if argv[:1] == ["check"]:
+        from . import check
+        return check.main(argv[1:])
     parser = argparse.ArgumentParser(prog="python -m hullcheck")
     commands = parser.add_subparsers(dest="command", required=True)
     for name, function, default_out in (("cells", build_cells, "build"),

@@ -215,10 +215,15 @@ def draw_pins(canvas, cell, pins):
         canvas.text("Metal1.text", net, cell.width / 2, y)
 
 
-def generate(cell):
-    """Return (layout, placement report) for one cell source."""
+def new_layout():
     layout = db.Layout()
     layout.dbu = DBU
+    return layout
+
+
+def generate(cell):
+    """Return (layout, placement report) for one cell source."""
+    layout = new_layout()
     top = layout.create_cell(cell.name)
     canvas = Canvas(layout, top)
     canvas.width = cell.width

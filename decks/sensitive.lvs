@@ -1,0 +1,104 @@
+# hullcheck sensitive spacing deck
+#
+# klayout -b -r sensitive.lvs -rd input=CELL.gds -rd topcell=NAME -rd report=sensitive.lyrdb [-rd limits=limits.toml]
+
+def hullcheck_limit(path, section, key)
+  current = nil
+  File.readlines(path).each do |line|
+    line = line.sub(/#.*/, "").strip
+    next if line.empty?
+    if line =~ /^\[(\w+)\]$/
+      current = $1
+    elsif current == section && line =~ /^(\w+)\s*=\s*([0-9.eE+-]+)$/ && $1 == key
+      return $2.to_f
+    end
+  end
+  raise "limit #{section}.#{key} missing from #{path}"
+end
+
+limits = $limits || File.join(File.dirname(File.expand_path(__FILE__)), "limits.toml")
+spacing = hullcheck_limit(limits, "sensitive", "spacing_um")
+
+$input || raise("no input: give -rd input=LAYOUT")
+$report || raise("no report: give -rd report=FILE.lyrdb")
+source($input, $topcell)
+flat
+
+# Layers
+activ = input(1, 0)
+gatpoly = input(5, 0)
+cont = input(6, 0)
+metal1 = input(8, 0)
+via1 = input(19, 0)
+metal2 = input(10, 0)
+texts = labels(63, 0)
+
+# Source and drain diffusion: Activ beside a gate, taps excluded
+channel = gatpoly & activ
+diffusion = (activ - gatpoly).interacting(channel.sized(0.005.um))
+
+connect(diffusion, cont)
+connect(gatpoly, cont)
+connect(cont, metal1)
+connect(metal1, via1)
+connect(via1, metal2)
+netlist
+
+extraction = l2n_data
+dbu = extraction.internal_layout.dbu
+metal1_data = metal1.data
+diffusion_data = diffusion.data
+
+# Find the net under each sensitive label
+groups = {}
+texts.data.each do |text|
+  next unless text.string.start_with?("sensitive:")
+  parts = text.string.split(":")
+  raise "label '#{text.string}' is not sensitive:GROUP:NET" unless parts.size == 3 && !parts[1].empty? && !parts[2].empty?
+  group, name = parts[1], parts[2]
+  point = RBA::DPoint.new(text.x * dbu, text.y * dbu)
+  net = extraction.probe_net(metal1_data, point)
+  raise "label '#{text.string}' at #{point} is not over Metal1" unless net
+  groups[group] ||= {}
+  raise "label '#{text.string}' appears twice" if groups[group].key?(name)
+  groups[group].each do |other, other_net|
+    raise "labels '#{other}' and '#{name}' of group #{group} are on one net" if other_net.circuit == net.circuit && other_net.cluster_id == net.cluster_id
+  end
+  groups[group][name] = net
+end
+
+# Check each pair of a group
+database = RBA::ReportDatabase.new("hullcheck sensitive")
+top = database.create_cell(source.cell_name)
+category = database.create_category("SENS.spacing")
+category.description = "sensitive pair closer than #{spacing} um"
+summary = database.create_category("SENS.pairs")
+summary.description = "smallest spacing of each sensitive pair, um"
+limit = (spacing / dbu).round
+groups.keys.sort.each do |group|
+  nets = groups[group]
+  raise "group #{group} has one labelled net (#{nets.keys.first}); a pair needs two" if nets.size < 2
+  regions = {}
+  nets.each do |name, net|
+    region = extraction.shapes_of_net(net, diffusion_data, true)
+    raise "sensitive net #{name} of group #{group} has no source or drain diffusion" if region.is_empty?
+    regions[name] = region
+  end
+  names = nets.keys.sort
+  names.combination(2).each do |first, second|
+    far = (10 * limit + 1000)
+    pairs = regions[first].separation_check(regions[second], far)
+    smallest = nil
+    pairs.each { |pair| smallest = pair.distance if smallest.nil? || pair.distance < smallest }
+    smallest_um = smallest.nil? ? nil : smallest * dbu
+    item = database.create_item(top.rdb_id, summary.rdb_id)
+    item.add_value("#{group} #{first} #{second} #{smallest_um.nil? ? "far" : format("%.3f", smallest_um)}")
+    pairs.each do |pair|
+      next unless pair.distance < limit
+      hit = database.create_item(top.rdb_id, category.rdb_id)
+      hit.add_value(pair.to_dtype(dbu))
+      hit.add_value("#{group}: #{first} to #{second} #{format("%.3f", pair.distance * dbu)} um")
+    end
+  end
+end
+database.save($report)

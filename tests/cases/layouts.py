@@ -1,0 +1,292 @@
+# Deck test cases
+"""Clean and violating layouts for every deck rule, drawn into one GDS.
+
+Each case is a top cell. Its expected hits are the rules it was drawn to
+break, and nothing else may be hit.
+"""
+
+import sys
+from dataclasses import dataclass, field
+from pathlib import Path
+
+import klayout.db as db
+
+ROOT = Path(__file__).resolve().parents[2]
+sys.path.insert(0, str(ROOT))
+
+from hullcheck import sources  # noqa: E402
+from hullcheck.layout import draw  # noqa: E402
+from hullcheck.row import DBU, LAYERS, ROW  # noqa: E402
+
+HIDERS = {"EXTBlock": (111, 0), "RES": (24, 0), "PolyRes": (128, 0), "Recog": (99, 31),
+          "TRANS": (26, 0), "SalBlock": (28, 0)}
+
+
+@dataclass
+class Case:
+    name: str
+    expected: set
+    about: str
+    draw: object = field(repr=False, default=None)
+
+
+def library_cell(name):
+    return sources.load(ROOT / "cells" / f"{name}.toml")
+
+
+def um(value):
+    return int(round(value / DBU))
+
+
+def box(left, bottom, right, top):
+    return db.Box(um(left), um(bottom), um(right), um(top))
+
+
+class Editor:
+    """A copy of a generated cell, or an empty one, that a case edits."""
+
+    def __init__(self, layout, name, base=None):
+        self.layout = layout
+        self.cell = layout.create_cell(name)
+        if isinstance(base, int):
+            base = sources.Cell(name=name, kind="fill", sites=base, ports=["VDD", "VSS"])
+        elif isinstance(base, str):
+            base = library_cell(base)
+        if base is not None:
+            generated, _ = draw.generate(base)
+            self.cell.copy_tree(generated.top_cell())
+        self.canvas = draw.Canvas(layout, self.cell)
+
+    def layer(self, spec):
+        number = LAYERS[spec] if isinstance(spec, str) else spec
+        return self.layout.layer(*number)
+
+    def region(self, spec):
+        return db.Region(self.cell.shapes(self.layer(spec)))
+
+    def set_region(self, spec, region):
+        shapes = self.cell.shapes(self.layer(spec))
+        shapes.clear()
+        shapes.insert(region)
+
+    def cut(self, spec, *boxes):
+        region = self.region(spec)
+        for item in boxes:
+            region -= db.Region(item)
+        self.set_region(spec, region)
+
+    def add(self, spec, *boxes):
+        shapes = self.cell.shapes(self.layer(spec))
+        for item in boxes:
+            shapes.insert(item)
+
+    def add_region(self, spec, region):
+        self.cell.shapes(self.layer(spec)).insert(region)
+
+    def texts(self, spec):
+        return [shape for shape in self.cell.shapes(self.layer(spec)).each() if shape.is_text()]
+
+    def drop_text(self, spec, string):
+        for shape in self.texts(spec):
+            if shape.text.string == string:
+                self.cell.shapes(self.layer(spec)).erase(shape)
+
+    def move_text(self, spec, string, x, y):
+        self.drop_text(spec, string)
+        self.canvas.text(spec, string, x, y)
+
+    def label(self, string, x, y):
+        self.canvas.text("TEXT", string, x, y)
+
+    def p_ring(self):
+        return self.region("Activ") & self.region("pSD") & db.Region(box(-1, -1, 100, ROW.nwell_bottom))
+
+
+INVERTER_WIDTH = 1.92
+TAP_WIDTH = 0.96
+
+
+# Ring deck cases
+def inverter(editor):
+    pass
+
+
+def gap_in_inner_p_stripe(editor):
+    editor.cut("Activ", box(0.7, ROW.p_ring_inner[0] - 0.01, 1.2, ROW.p_ring_inner[1] + 0.01))
+
+
+def gap_in_inner_n_stripe(editor):
+    editor.cut("Activ", box(0.7, ROW.n_ring_inner[0] - 0.01, 1.2, ROW.n_ring_inner[1] + 0.01))
+
+
+def narrow_inner_p_stripe(editor):
+    editor.cut("Activ", box(-1, ROW.p_ring_inner[1] - 0.005, 3, ROW.p_ring_inner[1] + 0.01))
+
+
+def narrow_inner_n_stripe(editor):
+    editor.cut("Activ", box(-1, ROW.n_ring_inner[0] - 0.01, 3, ROW.n_ring_inner[0] + 0.005))
+
+
+def no_n_ring(editor):
+    n_ring = editor.region("Activ") & editor.region("NWell") - editor.region("pSD")
+    editor.set_region("Activ", editor.region("Activ") - n_ring)
+    editor.set_region("Cont", editor.region("Cont") - n_ring.sized(um(0.1)))
+
+
+def tall_ring(hole_width):
+    """A p+ ring 6 um tall around one NMOS whose channel is centred across the hole."""
+    def drawing(editor):
+        ring = db.Region(box(-0.3, -0.3, hole_width + 0.3, 6.3)) - db.Region(box(0, 0, hole_width, 6.0))
+        editor.add_region("Activ", ring)
+        editor.add_region("pSD", ring.sized(um(0.03)))
+        editor.add_region("Substrate", ring.sized(um(0.03)))
+        editor.label("sub!", hole_width / 2, -0.15)
+        editor.add("Cont", box(hole_width / 2 - 0.08, -0.23, hole_width / 2 + 0.08, -0.07))
+        editor.add("Metal1", box(hole_width / 2 - 0.2, -0.28, hole_width / 2 + 0.2, -0.02))
+        editor.canvas.text("Metal1.text", "VSS", hole_width / 2, -0.15)
+        gate = hole_width / 2
+        editor.add("Activ", box(gate - 0.405, 2.0, gate + 0.405, 4.0))
+        editor.add("GatPoly", box(gate - 0.065, 1.82, gate + 0.065, 4.18))
+    return drawing
+
+
+# Tap deck cases
+def cover_p_ring(layer, part):
+    def drawing(editor):
+        ring = editor.p_ring()
+        if part:
+            ring &= db.Region(box(-1, ROW.p_ring_inner[0], 3, ROW.p_ring_inner[1]))
+        editor.add_region(layer, ring.sized(um(0.05)))
+    return drawing
+
+
+def hide_piece(side):
+    """EXTBlock over a piece of the inner p+ stripe, side um long."""
+    def drawing(editor):
+        editor.add(HIDERS["EXTBlock"], box(0.8, ROW.p_ring_inner[0] - 0.05, 0.8 + side, ROW.p_ring_inner[1] + 0.05))
+    return drawing
+
+
+def drop_sub_label(editor):
+    editor.drop_text("TEXT", "sub!")
+
+
+def misplace_sub_label(editor):
+    editor.move_text("TEXT", "sub!", INVERTER_WIDTH / 2, 1.0)
+
+
+def drop_substrate_marker(editor):
+    editor.set_region("Substrate", db.Region())
+
+
+def cut_substrate_marker(editor):
+    editor.cut("Substrate", box(-1, ROW.p_ring_inner[0] - 0.05, 3, ROW.p_ring_inner[1] + 0.05))
+
+
+def drop_well_label(editor):
+    editor.drop_text("TEXT", "well")
+
+
+def tap_on_vdd(editor):
+    """The tap cell's p+ contacts leave VSS and reach the VDD slab."""
+    editor.cut("Cont", box(-1, -0.2, 2, 0.5))
+    editor.cut("Metal1", box(0.1, ROW.rail_width / 2, 0.86, 0.5))
+    editor.add("Metal1", box(0.38, 1.8, 0.58, 2.9))
+
+
+# Sensitive deck cases
+def sensitive_pairs(*pairs):
+    """NMOS pairs whose labelled drains face each other, spacing um apart; a label of None is left out."""
+    def drawing(editor):
+        bottom, top = ROW.nmos_band[1] - 0.74, ROW.nmos_band[1]
+        for start, spacing, first, second in pairs:
+            for index, (left, label) in enumerate(((start, first), (start + 0.81 + spacing, second))):
+                right = left + 0.81
+                gate_left = left + 0.34
+                drain = right - 0.15 if index == 0 else left + 0.15
+                editor.add("Activ", box(left, bottom, right, top))
+                editor.add("GatPoly", box(gate_left, bottom - 0.18, gate_left + 0.13, top + 0.18))
+                editor.add("Cont", box(drain - 0.08, bottom + 0.2, drain + 0.08, bottom + 0.36))
+                editor.add("Metal1", box(drain - 0.1, bottom + 0.15, drain + 0.1, bottom + 0.41))
+                if label:
+                    editor.label(label, drain, bottom + 0.28)
+    return drawing
+
+
+def pair(spacing, first="sensitive:pair:n1", second="sensitive:pair:n2", start=0.40):
+    return (start, spacing, first, second)
+
+
+CASES = [
+    Case("ring_clean", set(), "hc_inv_1 as generated", ("hc_inv_1", inverter)),
+    Case("ring_gap_p", {"RING.closed"}, "a gap cut into the inner p+ stripe", ("hc_inv_1", gap_in_inner_p_stripe)),
+    Case("ring_gap_n", {"RING.closed"}, "a gap cut into the inner n+ stripe", ("hc_inv_1", gap_in_inner_n_stripe)),
+    Case("ring_width_p", {"RING.width"}, "inner p+ stripe 0.005 um under the ring width",
+         ("hc_inv_1", narrow_inner_p_stripe)),
+    Case("ring_width_n", {"RING.width"}, "inner n+ stripe 0.005 um under the ring width",
+         ("hc_inv_1", narrow_inner_n_stripe)),
+    Case("ring_distance_at", set(), "channel centre exactly at the ring distance", (None, tall_ring(3.0))),
+    Case("ring_distance_past", {"RING.distance"}, "channel centre 0.005 um past the ring distance",
+         (None, tall_ring(3.01))),
+    Case("tap_clean", set(), "hc_tap_1 as generated", ("hc_tap_1", inverter)),
+    Case("tap_no_sub_label", {"TAP.seen", "TAP.well"}, "p+ ring without its sub! label",
+         ("hc_inv_1", drop_sub_label)),
+    Case("tap_sub_label_in_hole", {"TAP.seen", "TAP.well"}, "sub! label in the hole, off the marker",
+         ("hc_inv_1", misplace_sub_label)),
+    Case("tap_no_marker", {"TAP.seen", "TAP.well"}, "p+ ring as a plain tie, no Substrate marker",
+         ("hc_inv_1", drop_substrate_marker)),
+    Case("tap_marker_part", {"TAP.seen"}, "Substrate marker off the inner p+ stripe",
+         ("hc_inv_1", cut_substrate_marker)),
+    Case("tap_no_well_label", {"TAP.seen", "TAP.well"}, "NWell without its well label",
+         ("hc_inv_1", drop_well_label)),
+    Case("tap_hidden_0.090", set(), "EXTBlock over 0.090 um2 of the p+ ring, under the tolerance",
+         ("hc_inv_1", hide_piece(0.30))),
+    Case("tap_hidden_0.105", {"TAP.seen"}, "EXTBlock over 0.105 um2 of the p+ ring, past the tolerance",
+         ("hc_inv_1", hide_piece(0.35))),
+    Case("tap_on_vdd", {"TAP.net"}, "hc_tap_1 with its ptap1 tied to VDD", ("hc_tap_1", tap_on_vdd)),
+    Case("tap_pmos_without_ring", {"RING.closed", "RING.distance", "TAP.well"}, "hc_inv_1 without its n+ ring",
+         ("hc_inv_1", no_n_ring)),
+    Case("sens_at_limit", set(), "sensitive drains exactly 1.0 um apart", (8, sensitive_pairs(pair(1.0)))),
+    Case("sens_inside", {"SENS.spacing"}, "sensitive drains 0.995 um apart",
+         (8, sensitive_pairs(pair(0.995)))),
+    Case("sens_two_pairs", set(), "pairs a (1.1 um) and b (1.2 um) in one cell",
+         (16, sensitive_pairs(pair(1.1, "sensitive:a:n1", "sensitive:a:n2"),
+                              pair(1.2, "sensitive:b:n1", "sensitive:b:n2", start=4.0)))),
+    Case("sens_two_pairs_swapped", set(), "pairs a (1.2 um) and b (1.1 um) in one cell",
+         (16, sensitive_pairs(pair(1.2, "sensitive:a:n1", "sensitive:a:n2"),
+                              pair(1.1, "sensitive:b:n1", "sensitive:b:n2", start=4.0)))),
+]
+for hider in HIDERS:
+    CASES.append(Case(f"tap_{hider.lower()}_full", {"TAP.seen", "TAP.well"}, f"{hider} over the whole p+ ring",
+                      ("hc_inv_1", cover_p_ring(HIDERS[hider], part=False))))
+    CASES.append(Case(f"tap_{hider.lower()}_part", {"TAP.seen"}, f"{hider} over the inner p+ stripe only",
+                      ("hc_inv_1", cover_p_ring(HIDERS[hider], part=True))))
+
+
+def build(path, cases=CASES):
+    """Draw every case as a top cell of one GDS."""
+    layout = db.Layout()
+    layout.dbu = DBU
+    for case in cases:
+        base, drawing = case.draw
+        editor = Editor(layout, case.name, base)
+        drawing(editor)
+    path = Path(path)
+    path.parent.mkdir(parents=True, exist_ok=True)
+    draw.write_gds(layout, path)
+    return path
+
+
+if __name__ == "__main__":
+    target = build(sys.argv[1] if len(sys.argv) > 1 else ROOT / "build" / "cases" / "cases.gds")
+    print(f"wrote {len(CASES)} cases to {target}")
+
+
+# Inputs that the sensitive deck must refuse
+BROKEN = [
+    Case("sens_duplicate", set(), "one label twice",
+         (8, sensitive_pairs(pair(1.2, "sensitive:pair:n1", "sensitive:pair:n1")))),
+    Case("sens_single", set(), "a group with one labelled net",
+         (8, sensitive_pairs(pair(1.2, "sensitive:pair:n1", None)))),
+    Case("sens_garbled", set(), "a label without its net", (8, sensitive_pairs(pair(1.2, "sensitive:pair", "sensitive:pair:n2")))),
+]

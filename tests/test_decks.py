@@ -1,0 +1,119 @@
+# Ring, tap and sensitive decks on their cases
+import subprocess
+import sys
+
+import klayout.db as db
+import pytest
+
+from hullcheck import check
+from tests.cases import layouts
+
+# Cases whose hits differ from what they were drawn to give; each stays in and is listed
+KNOWN_MISSES = {}
+
+
+@pytest.fixture(scope="module")
+def case_results(root, tmp_path_factory):
+    folder = tmp_path_factory.mktemp("cases")
+    gds = layouts.build(folder / "cases.gds")
+    print(f"running the three decks on {len(layouts.CASES)} cases")
+    return check.check(gds, work=folder / "run")
+
+
+@pytest.mark.parametrize("case", layouts.CASES, ids=[case.name for case in layouts.CASES])
+def test_case_hits(case_results, case):
+    result = case_results[case.name]
+    hits = {rule for rule, items in result.hits.items() if items}
+    print(f"{case.name} ({case.about}): expected {sorted(case.expected) or 'clean'}, hit {sorted(hits) or 'nothing'}")
+    for rule in sorted(hits):
+        for text, _ in result.hits[rule]:
+            print(f"  {rule}: {text}")
+    if case.name in KNOWN_MISSES:
+        assert hits != case.expected, f"{case.name} now passes; take it off the list of misses"
+        return
+    assert hits == case.expected
+
+
+def test_rules_not_applicable_in_fill(root, tmp_path):
+    results = check.check(root / "build" / "gds" / "library.gds", cells=["hc_fill_1"], work=tmp_path)
+    result = results["hc_fill_1"]
+    assert result.verdict("RING.closed") == "n/a (no device)"
+    assert result.verdict("SENS.spacing") == "n/a (no sensitive label)"
+    assert result.verdict("RING.width") == "pass"
+
+
+def test_smallest_spacing_in_both_orders(case_results):
+    first = case_results["sens_two_pairs"].smallest_spacing()
+    second = case_results["sens_two_pairs_swapped"].smallest_spacing()
+    print(f"smallest spacing: {first} and {second} um")
+    assert first == pytest.approx(1.1) and second == pytest.approx(1.1)
+    assert case_results["sens_at_limit"].smallest_spacing() == pytest.approx(1.0)
+
+
+def test_smallest_spacing_reads_notes():
+    result = check.CellResult("probe", notes={"SENS.pairs": ["a n1 n2 1.200", "b n1 n2 1.100"]})
+    assert result.smallest_spacing() == pytest.approx(1.1)
+    result.notes["SENS.pairs"].reverse()
+    assert result.smallest_spacing() == pytest.approx(1.1)
+    result.notes["SENS.pairs"].append("c n1 n2 near")
+    with pytest.raises(check.CheckError):
+        result.smallest_spacing()
+
+
+def run_command(*arguments):
+    return subprocess.run([sys.executable, "-m", "hullcheck", "check", *map(str, arguments)],
+                          capture_output=True, text=True)
+
+
+@pytest.mark.parametrize("case", layouts.BROKEN, ids=[case.name for case in layouts.BROKEN])
+def test_broken_labels_cannot_be_judged(tmp_path, case):
+    gds = layouts.build(tmp_path / f"{case.name}.gds", [case])
+    result = run_command(gds, "--work", tmp_path / "run")
+    print(result.stdout, result.stderr)
+    assert result.returncode == 2
+    assert "sensitive.lvs" in result.stderr
+
+
+def test_missing_file(tmp_path):
+    result = run_command(tmp_path / "none.gds")
+    assert result.returncode == 2 and "no such file" in result.stderr
+
+
+def test_not_a_layout(tmp_path):
+    text = tmp_path / "notes.gds"
+    text.write_text("not a layout\n")
+    result = run_command(text)
+    assert result.returncode == 2 and "not a layout" in result.stderr
+
+
+def test_empty_file_and_empty_layout(tmp_path):
+    empty = tmp_path / "empty.gds"
+    empty.write_bytes(b"")
+    assert run_command(empty).returncode == 2
+    layout = db.Layout()
+    layout.write(str(tmp_path / "nocell.gds"))
+    result = run_command(tmp_path / "nocell.gds")
+    assert result.returncode == 2 and "no cell" in result.stderr
+
+
+def test_unknown_cell(root, tmp_path):
+    result = run_command(root / "build" / "gds" / "library.gds", "--cell", "hc_nokit_1", "--work", tmp_path)
+    assert result.returncode == 2 and "no cell hc_nokit_1" in result.stderr
+
+
+def test_crashing_deck_fails(root, tmp_path, monkeypatch):
+    decks = tmp_path / "decks"
+    decks.mkdir()
+    for deck in check.RULES:
+        (decks / deck).write_text('raise "deliberate crash"\n')
+    monkeypatch.setattr(check, "DECKS", decks)
+    with pytest.raises(check.CheckError, match="deliberate crash"):
+        check.check(root / "build" / "gds" / "library.gds", cells=["hc_inv_1"], work=tmp_path / "run")
+
+
+def test_garbled_report_fails(tmp_path):
+    report = tmp_path / "bad.lyrdb"
+    report.write_text("<report-database><categories><category><name>RING.other</name></category>"
+                      "</categories></report-database>")
+    with pytest.raises(check.CheckError):
+        check.read_report(report, "rings.drc")

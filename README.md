@@ -9,7 +9,7 @@ The decks are proved on a small library of the project's own, drawn on a 5.46 um
 You need the tools of an IHP SG13G2 open-source flow on `PATH` (KLayout, Magic, Netgen, ngspice and OpenROAD), the kit under `$PDK_ROOT/ihp-sg13g2`, and `signoff`, the sign-off command that judges what the project builds. Python packages are pinned in `requirements.txt`; `.ci/run` shows the whole installation.
 
 ```
-make        # build every cell (GDS, LEF, Verilog) and compare each with its schematic in the kit's LVS deck
+make        # build every cell (GDS, LEF, Verilog), compare each with its schematic in the kit's LVS deck, run the decks
 make test   # the above, then pytest, the extraction, and a whole signoff run
 ```
 
@@ -33,6 +33,18 @@ Each cell is generated from two sources in `cells/`. `NAME.toml` gives the devic
 
 The areas are the `area_um2` figures of the signoff run that CI makes; the kit's are its LEF sizes.
 
+## The decks
+
+`python -m hullcheck check LAYOUT.gds [--cell NAME] [--report FILE.lyrdb]` runs the three decks of `decks/` on each top cell of a layout and prints a line for each cell and rule. It exits 0 when the layout is clean, 1 on a violation and 2 when a deck cannot run. Open the report database in KLayout's marker browser to see where each finding lies.
+
+| deck | rules |
+|---|---|
+| `rings.drc` | RING.closed, RING.width, RING.distance |
+| `taps.lvs` | TAP.seen, TAP.net, TAP.well (runs the kit's LVS deck in net-only mode) |
+| `sensitive.lvs` | SENS.spacing, between nets labelled `sensitive:GROUP:NET` on TEXT 63/0 |
+
+The limits are in `decks/limits.toml`. `make decks` checks the library, and `make cases` draws every clean and violating case of `tests/cases/layouts.py` and prints its hits.
+
 ## Command line
 
 | command | what it does |
@@ -41,6 +53,7 @@ The areas are the `area_um2` figures of the signoff run that CI makes; the kit's
 | `python -m hullcheck lef` | writes `build/lef` from the GDS alone |
 | `python -m hullcheck verilog` | writes the functional models into `build/verilog` |
 | `python -m hullcheck kit-lvs` | runs the kit's LVS deck, flat, on each cell against its schematic, one run folder a cell |
+| `python -m hullcheck check` | runs the three decks (above) |
 
 Each command exits 2 with a message on a missing or unreadable source.
 

@@ -4,9 +4,9 @@ BUILD := build
 JOBS ?= $(shell nproc)
 CONFIG := signoff/hullcheck.toml
 
-.PHONY: all cells verilog views extract kit-lvs decks cases pytest signoff test clean
+.PHONY: all cells verilog views extract kit-lvs decks cases block pytest signoff test clean
 
-all: cells verilog kit-lvs decks
+all: cells verilog kit-lvs decks block
 
 cells:
 	$(PYTHON) -m hullcheck cells --out $(BUILD)
@@ -35,7 +35,18 @@ cases:
 	$(PYTHON) tests/cases/layouts.py $(BUILD)/cases/cases.gds
 	-$(PYTHON) -m hullcheck check $(BUILD)/cases/cases.gds --work $(BUILD)/check/cases --report $(BUILD)/check/cases.lyrdb
 
-pytest: cells verilog extract
+# the routed block of every row cell, from the rebuilt LEF and GDS
+block: cells
+	mkdir -p $(BUILD)/block
+	@status=0; env BLOCK_OUT=$(BUILD)/block BLOCK_LEF=$(BUILD)/lef time -v -o $(BUILD)/block/flow.time \
+		openroad -exit -no_init flow/block.tcl > $(BUILD)/block/flow.out 2>&1 || status=$$?; \
+	grep -E "^block:|DRT-0199|IFP-0001|DPL-0001|TAP-000" $(BUILD)/block/flow.out; \
+	grep -E "Elapsed|Maximum resident" $(BUILD)/block/flow.time; exit $$status
+	$(PYTHON) -m hullcheck.rows $(BUILD)/block/hc_block.def $(BUILD)/lef
+	$(PYTHON) flow/def2gds.py $(BUILD)/block/hc_block.def $(BUILD)/lef $(BUILD)/gds $(BUILD)/block/hc_block.gds
+	$(PYTHON) -m hullcheck check $(BUILD)/block/hc_block.gds --work $(BUILD)/check/block --report $(BUILD)/check/block.lyrdb
+
+pytest: cells verilog extract block
 	$(PYTHON) -m pytest -q -rA tests
 
 # signoff's exit code is the verdict: FAIL and ERROR are non-zero, OPEN is zero

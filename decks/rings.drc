@@ -1,23 +1,7 @@
 # hullcheck ring deck
-#
-# klayout -b -r rings.drc -rd input=CELL.gds -rd topcell=NAME -rd report=rings.lyrdb [-rd limits=limits.toml]
 
-# Read the limits file next to this deck unless one is given
-def hullcheck_limit(path, section, key)
-  current = nil
-  File.readlines(path).each do |line|
-    line = line.sub(/#.*/, "").strip
-    next if line.empty?
-    if line =~ /^\[(\w+)\]$/
-      current = $1
-    elsif current == section && line =~ /^(\w+)\s*=\s*([0-9.eE+-]+)$/ && $1 == key
-      return $2.to_f
-    end
-  end
-  raise "limit #{section}.#{key} missing from #{path}"
-end
-
-limits = $limits || File.join(File.dirname(File.expand_path(__FILE__)), "limits.toml")
+load File.join(File.dirname(File.expand_path(__FILE__)), "limits.rb")
+limits = hullcheck_limits_file(__FILE__)
 ring_width = hullcheck_limit(limits, "ring", "width_um")
 ring_distance = hullcheck_limit(limits, "ring", "distance_um")
 

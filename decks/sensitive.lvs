@@ -1,22 +1,7 @@
 # hullcheck sensitive spacing deck
-#
-# klayout -b -r sensitive.lvs -rd input=CELL.gds -rd topcell=NAME -rd report=sensitive.lyrdb [-rd limits=limits.toml]
 
-def hullcheck_limit(path, section, key)
-  current = nil
-  File.readlines(path).each do |line|
-    line = line.sub(/#.*/, "").strip
-    next if line.empty?
-    if line =~ /^\[(\w+)\]$/
-      current = $1
-    elsif current == section && line =~ /^(\w+)\s*=\s*([0-9.eE+-]+)$/ && $1 == key
-      return $2.to_f
-    end
-  end
-  raise "limit #{section}.#{key} missing from #{path}"
-end
-
-limits = $limits || File.join(File.dirname(File.expand_path(__FILE__)), "limits.toml")
+load File.join(File.dirname(File.expand_path(__FILE__)), "limits.rb")
+limits = hullcheck_limits_file(__FILE__)
 spacing = hullcheck_limit(limits, "sensitive", "spacing_um")
 
 $input || raise("no input: give -rd input=LAYOUT")

@@ -1,25 +1,7 @@
 # hullcheck tap deck
-#
-# klayout -b -r taps.lvs -rd input=CELL.gds -rd topcell=NAME -rd report=taps.lyrdb [-rd work=FOLDER] [-rd limits=limits.toml]
-#
-# The kit's own LVS deck, run by path in its net-only mode, tells which ptap1
-# and ntap1 devices LVS sees and on which nets. Nothing of that deck is copied.
 
-def hullcheck_limit(path, section, key)
-  current = nil
-  File.readlines(path).each do |line|
-    line = line.sub(/#.*/, "").strip
-    next if line.empty?
-    if line =~ /^\[(\w+)\]$/
-      current = $1
-    elsif current == section && line =~ /^(\w+)\s*=\s*([0-9.eE+-]+)$/ && $1 == key
-      return $2.to_f
-    end
-  end
-  raise "limit #{section}.#{key} missing from #{path}"
-end
-
-limits = $limits || File.join(File.dirname(File.expand_path(__FILE__)), "limits.toml")
+load File.join(File.dirname(File.expand_path(__FILE__)), "limits.rb")
+limits = hullcheck_limits_file(__FILE__)
 tolerance = hullcheck_limit(limits, "tap", "region_tolerance_um2")
 
 $input || raise("no input: give -rd input=LAYOUT")
@@ -34,7 +16,8 @@ source($input, $topcell)
 flat
 top_name = source.cell_name
 
-# Run the kit's deck, net-only and unsimplified so that each tap stays one device
+# Run the kit's own deck by path, net-only and unsimplified so that each tap
+# stays one device. Nothing of that deck is copied here.
 netlist_path = File.join(work, "#{top_name}_extracted.cir")
 File.delete(netlist_path) if File.exist?(netlist_path)
 command = ["klayout", "-b", "-r", kit_deck,

@@ -36,9 +36,9 @@ Findings
        cells belong to the first group of cells, and the block flow fills
        every gap in a row before routing.
      - ``tests/test_layout.py`` (no ring notch under 0.21 um in
-       ``hc_fill_1``), signoff drc and abutment on the fill cells. DRC of the
-       block and a check that no site is left empty come with the routed
-       block.
+       ``hc_fill_1``), signoff drc and abutment on the fill cells, signoff
+       routed on the block, and ``tests/test_block.py`` (no unfilled site in
+       the placed block, and a DEF with one gap cut out fails).
    * - R2
      - With T1 and T1' as pass devices gated by REQ, a result that changes
        from F = 1 to F = 0 lets the latch pull the precharged, floating n2

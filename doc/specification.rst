@@ -192,8 +192,7 @@ Tap and fill cells
 
 ``hc_tap_1`` is two sites of solid, fully contacted tap Activ under the same
 markers, which lowers the substrate and well resistance. In a block it is
-placed at both ends of each row and at most 20 um apart (*planned* with the
-routed block). The fill cells
+placed at both ends of each row and at most 20 um apart. The fill cells
 continue the rails and both rings. One site is too narrow for a ring with a
 hole, so ``hc_fill_1`` draws each ring region as solid tap Activ. A gap of one
 or two sites between ringed cells breaks the kit's DRC, and every gap in a
@@ -516,9 +515,17 @@ current drawn out of it, upsets at C VDD / 2 = 6.0 fC.
 Routed block and next release
 -----------------------------
 
-*Planned.* OpenROAD places and routes a block that uses every row cell on
-``hc_site``, fills each gap with ``hc_fill_*`` cells before routing, and
-signoff holds the merged GDS to DRC and LVS. In the next release the block
+``make block`` has OpenROAD place and route ``hc_block`` (``flow/block.v``),
+which uses every row cell on ``hc_site``. ``flow/block.tcl`` floorplans four
+flipped rows, lays the tracks of the row, puts ``hc_tap_1`` at both ends of
+each row and at most 20 um apart, draws Metal1 rails along the rows with
+Metal4 straps as the supply pins, places the cells, fills each gap with
+``hc_fill_*`` cells before routing and routes with the detailed router. It
+stops when an input is missing or when the router leaves a violation.
+``hullcheck.rows`` then holds every row to no unfilled site, a tap at both
+ends and no site more than 20 um from a tap. ``flow/def2gds.py`` merges the
+routed DEF with the cells' GDS, the decks run on the result, and signoff's
+``routed`` check holds it to DRC and LVS. In the next release the block
 grows into an asynchronous FIFO stage after Design of an Asynchronous Library
 and an Interface for Heterogeneous Systems (section III) and the dual-rail,
 half-handshake pipeline of A Static Latched DCVSL Circuit for Asynchronous

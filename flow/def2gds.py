@@ -1,0 +1,76 @@
+# Block GDS from the routed DEF
+"""Merge the routed DEF with the cells' GDS into the block's GDS.
+
+python flow/def2gds.py DEF LEF_FOLDER GDS_FOLDER OUT.gds
+"""
+
+import os
+import sys
+from pathlib import Path
+
+import klayout.db as db
+
+CELLS = ("hc_inv_1", "hc_tap_1", "hc_fill_1", "hc_fill_2", "hc_fill_4")
+
+
+def fail(message):
+    print(f"def2gds: {message}", file=sys.stderr)
+    sys.exit(1)
+
+
+def main(argv):
+    if len(argv) != 4:
+        fail("usage: def2gds.py DEF LEF_FOLDER GDS_FOLDER OUT.gds")
+    def_path, lef_folder, gds_folder, out = (Path(argument) for argument in argv)
+    root = os.environ.get("PDK_ROOT")
+    if not root:
+        fail("PDK_ROOT is not set")
+    kit = Path(root) / "ihp-sg13g2"
+    tech_lef = kit / "libs.ref" / "sg13g2_stdcell" / "lef" / "sg13g2_tech.lef"
+    layer_map = kit / "libs.tech" / "klayout" / "tech" / "sg13g2.map"
+    for path, what in ((def_path, "routed DEF"), (tech_lef, "technology LEF"), (layer_map, "layer map")):
+        if not path.is_file():
+            fail(f"{what} {path} is missing")
+
+    # read the cells' own layout first, so that each macro takes its GDS
+    cells = db.Layout()
+    for name in CELLS:
+        path = gds_folder / f"{name}.gds"
+        if not path.is_file():
+            fail(f"cell GDS {path} is missing")
+        cells.read(str(path))
+
+    options = db.LoadLayoutOptions()
+    config = options.lefdef_config
+    config.map_file = str(layer_map)
+    config.lef_files = [str(tech_lef)] + [str(path.resolve()) for path in sorted(lef_folder.glob("hc_*.lef"))]
+    config.read_lef_with_def = False
+    config.macro_layouts = [cells]
+    config.macro_resolution_mode = 2
+    config.produce_cell_outlines = False
+    config.produce_blockages = False
+    config.produce_placement_blockages = False
+    config.produce_regions = False
+    config.produce_obstructions = False
+    config.produce_lef_pins = False
+    block = db.Layout()
+    block.read(str(def_path), options)
+    top = block.top_cells()
+    if len(top) != 1:
+        fail(f"{def_path} gives {len(top)} top cells, not one")
+
+    # check that every cell came from its GDS, not from the LEF abstract
+    for name in CELLS:
+        cell = block.cell(name)
+        if cell is not None and cell.bbox().empty():
+            fail(f"{name} has no geometry in the block")
+
+    out.parent.mkdir(parents=True, exist_ok=True)
+    save = db.SaveLayoutOptions()
+    save.gds2_write_timestamps = False
+    block.write(str(out), save)
+    print(f"def2gds: wrote {out} ({top[0].name})")
+
+
+if __name__ == "__main__":
+    main(sys.argv[1:])

@@ -1,0 +1,90 @@
+# Routed block: rows, taps and the flow's inputs
+import os
+import subprocess
+
+import pytest
+
+from hullcheck import rows
+from tests.cases import defs
+
+
+def write(tmp_path, text, name="probe.def"):
+    path = tmp_path / name
+    path.write_text(text)
+    return path
+
+
+def test_block_rows_filled_and_tapped(root):
+    errors = rows.check(root / "build/block/hc_block.def", root / "build/lef")
+    print("routed block rows:", errors or "filled and tapped")
+    assert errors == []
+
+
+def test_gap_cut_from_block_fails(root, tmp_path):
+    text = (root / "build/block/hc_block.def").read_text().splitlines()
+    filler = next(index for index, line in enumerate(text) if " hc_fill_" in line and "PLACED" in line)
+    print("cutting out:", text[filler].strip())
+    del text[filler]
+    errors = rows.check(write(tmp_path, "\n".join(text)), root / "build/lef")
+    assert any("unfilled" in error for error in errors), errors
+
+
+def test_row_must_end_with_tap(root, tmp_path):
+    cells = [("hc_tap_1", None), ("hc_inv_1", None), ("hc_fill_2", None)]
+    errors = rows.check(write(tmp_path, defs.row_def(cells)), root / "lef")
+    assert errors == ["ROW_0: does not end with hc_tap_1"]
+
+
+def test_row_must_start_with_tap(root, tmp_path):
+    cells = [("hc_fill_2", None), ("hc_inv_1", None), ("hc_tap_1", None)]
+    errors = rows.check(write(tmp_path, defs.row_def(cells)), root / "lef")
+    assert errors == ["ROW_0: does not start with hc_tap_1"]
+
+
+@pytest.mark.parametrize("reverse", [False, True])
+def test_tap_distance_limit(root, tmp_path, reverse):
+    # the middle site centre lies 19.92 um from a tap with 84 fill sites, 20.40 um with 86
+    near = rows.check(write(tmp_path, defs.row_def(defs.tapped_row(84), reverse=reverse)), root / "lef")
+    far = rows.check(write(tmp_path, defs.row_def(defs.tapped_row(86), reverse=reverse)), root / "lef")
+    print("84 fill sites:", near or "clean", "| 86 fill sites:", far)
+    assert near == []
+    assert len(far) == 1 and "farther than 20 um" in far[0]
+
+
+def test_one_site_gap_fails(root, tmp_path):
+    cells = [("hc_tap_1", None), ("hc_fill_4", None), ("gap", 1), ("hc_fill_1", None), ("hc_tap_1", None)]
+    errors = rows.check(write(tmp_path, defs.row_def(cells)), root / "lef")
+    assert errors == ["ROW_0: 0.48 um unfilled at x = 7.68"]
+
+
+def test_garbled_and_missing_def_fail(root, tmp_path):
+    with pytest.raises(rows.RowError, match="no such DEF"):
+        rows.check(tmp_path / "none.def", root / "lef")
+    with pytest.raises(rows.RowError, match="no UNITS"):
+        rows.check(write(tmp_path, "VERSION 5.8 ;\n"), root / "lef")
+    text = defs.row_def(defs.tapped_row(4)).replace("+ PLACED ( 4800 5460 ) N", "+ UNPLACED")
+    with pytest.raises(rows.RowError, match="not placed"):
+        rows.check(write(tmp_path, text), root / "lef")
+
+
+def run_flow(root, tmp_path, **env):
+    environment = dict(os.environ, BLOCK_OUT=str(tmp_path / "out"), **env)
+    return subprocess.run(["openroad", "-exit", "-no_init", str(root / "flow/block.tcl")], cwd=root,
+                          env=environment, capture_output=True, text=True)
+
+
+def test_flow_stops_without_netlist(root, tmp_path):
+    result = run_flow(root, tmp_path, BLOCK_NETLIST=str(tmp_path / "none.v"))
+    print(result.stdout[-300:], result.stderr[-300:])
+    assert result.returncode != 0
+    output = result.stdout + result.stderr
+    assert "block: netlist" in output and "is missing" in output
+
+
+def test_flow_stops_without_lef(root, tmp_path):
+    empty = tmp_path / "lef"
+    empty.mkdir()
+    result = run_flow(root, tmp_path, BLOCK_LEF=str(empty))
+    assert result.returncode != 0
+    output = result.stdout + result.stderr
+    assert "block: site LEF" in output and "is missing" in output

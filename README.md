@@ -45,6 +45,10 @@ The areas are the `area_um2` figures of the signoff run that CI makes; the kit's
 
 The limits are in `decks/limits.toml`. `make decks` checks the library, and `make cases` draws every clean and violating case of `tests/cases/layouts.py` and prints its hits.
 
+## The routed block
+
+`make block` places and routes `hc_block` (`flow/block.v`), a block that uses every row cell, with OpenROAD (`flow/block.tcl`), checks that every row is filled and tapped (`python -m hullcheck.rows`), merges the routed DEF with the cells' GDS (`flow/def2gds.py`) and runs the decks on the result. signoff's `routed` check holds the block's GDS to the kit's DRC and LVS. Everything is written to `build/block`.
+
 ## Command line
 
 | command | what it does |

@@ -117,6 +117,7 @@ regions.description = "drawn and extracted tap area of each connected tap region
     extracted = 0.0
     taps.each_with_index { |tap, index| extracted += tap[:area] if owner[index] == polygon }
     note = database.create_item(top.rdb_id, regions.rdb_id)
+    note.add_value(polygon.to_dtype(dbu))
     note.add_value("#{kind} at #{polygon.bbox.to_dtype(dbu)} drawn #{format("%.4f", area)} extracted #{format("%.4f", extracted)}")
     next if (area - extracted).abs <= tolerance
     item = database.create_item(top.rdb_id, seen.rdb_id)

@@ -461,8 +461,8 @@ moved 0.005 um inside its limit, whose clean twin sits exactly at the limit.
 Kit scan
 ~~~~~~~~
 
-*Planned.* With ``--kit`` the decks run over every cell of
-``sg13g2_stdcell.gds`` and write ``reports/kit_scan.md``, which gives for each
+*Planned.* With ``--kit`` the decks run over every cell of the kit's
+sg13g2_stdcell layout and write ``reports/kit_scan.md``, which gives for each
 cell and rule a pass, a fail with its count, or not applicable with the
 reason. Kit cells have plain tie stripes and no closed rings, so RING.closed
 flags each kit cell that has a transistor and TAP.seen each plain tie, and

@@ -1,8 +1,4 @@
 # Block GDS from the routed DEF
-"""Merge the routed DEF with the cells' GDS into the block's GDS.
-
-python flow/def2gds.py DEF LEF_FOLDER GDS_FOLDER OUT.gds
-"""
 
 import os
 import sys

@@ -1,3 +1,3 @@
-"""hullcheck: ring, tap and sensitive-spacing checks for guard-ringed SG13G2 cells."""
+# hullcheck package
 
 KIT = "ihp-sg13g2"

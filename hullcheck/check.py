@@ -1,8 +1,4 @@
 # Deck driver
-"""Run the ring, tap and sensitive-spacing decks on each top cell of a layout.
-
-Exit status: 0 clean, 1 on any violation, 2 when a deck cannot run.
-"""
 
 import os
 import shutil
@@ -170,6 +166,8 @@ def scan_layout(layout, names):
 
 
 def owner(places, box):
+    if box.empty():
+        return None
     centre = box.center()
     for name, place in places.items():
         if place.contains(centre):
@@ -218,7 +216,7 @@ def check(gds, cells=None, work=None, report=None, jobs=None):
                 for text, box in items:
                     cell = name if name != SCAN_TOP else owner(places, box)
                     if cell is None:
-                        raise CheckError(f"{deck}: finding '{text}' lies in no cell of the scan")
+                        raise CheckError(f"{deck}: finding '{text}' has no place in a cell of the scan")
                     if rule in INFO:
                         results[cell].notes.setdefault(rule, []).append(text)
                     else:
@@ -242,6 +240,7 @@ def write_report(results, path, gds):
     database.save(str(path))
 
 
+# exit 0 when clean, 1 on a violation, 2 when a deck cannot run
 def main(argv):
     import argparse
     parser = argparse.ArgumentParser(prog="python -m hullcheck check")

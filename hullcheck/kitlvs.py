@@ -1,9 +1,4 @@
 # Kit LVS of each cell
-"""Compare each cell's GDS with its schematic in the kit's own KLayout LVS deck.
-
-signoff's LVS treats ptap1 and ntap1 as wires, so this run is what holds the
-schematic's tap devices, their A and P, to the drawn rings.
-"""
 
 import os
 import re
@@ -39,6 +34,8 @@ def outcome(text):
     return "pass" if passed else "fail"
 
 
+# signoff's LVS treats ptap1 and ntap1 as wires, so this run is what holds the
+# schematic's tap devices and their A and P to the drawn rings.
 def run(name, gds, schematic, folder):
     """Run the kit's deck in flat mode on one cell; return 'pass' or 'fail'."""
     for path in (gds, schematic):

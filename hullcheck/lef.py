@@ -1,5 +1,4 @@
 # LEF abstracts from GDS
-"""Write a LEF macro from a cell's GDS: size, site, pins and Metal1 obstructions."""
 
 from pathlib import Path
 

@@ -1,7 +1,8 @@
 # Extracted netlist checks
-"""Read the flat netlists that signoff extract writes."""
 
 from pathlib import Path
+
+from .sources import spice_lines
 
 MOS_MODELS = ("sg13_lv_nmos", "sg13_lv_pmos")
 SUPPLIES = ("VDD", "VSS")
@@ -16,12 +17,7 @@ def mos_devices(path):
     path = Path(path)
     if not path.is_file():
         raise NetlistError(f"{path}: no such netlist")
-    lines = []
-    for raw in path.read_text().splitlines():
-        if raw.startswith("+") and lines:
-            lines[-1] += " " + raw[1:]
-        else:
-            lines.append(raw)
+    lines = spice_lines(path)
     devices, in_subckt, seen_subckt = [], False, False
     for number, line in enumerate(lines, 1):
         words = line.split()

@@ -1,14 +1,9 @@
 # Row and ring policy
-"""Every number of the hullcheck row, once.
-
-Lengths are in um. Rule names refer to the SG13G2 layout rules; their values
-are the ones that the row leans on, given here so that the budget can be
-tested against them.
-"""
 
 from dataclasses import dataclass, fields, replace
 
-# SG13G2 layout rules used by the row and the generator
+# SG13G2 layout rules that the row and the generator lean on, in um, kept here
+# so that the vertical budget can be tested against them
 RULES = {
     "Act.a": 0.15, "Act.b": 0.21, "Act.d": 0.122,
     "Gat.a": 0.13, "Gat.b": 0.18, "Gat.c": 0.18, "Gat.d": 0.07,
@@ -159,29 +154,29 @@ ROW = Row()
 
 
 # Tap devices of a cell, from its width alone
-def ring_tap(sites, row=ROW):
-    """A and P (um2, um) of each ring of a ringed cell: outline less hole, perimeter of both."""
-    width = row.width(sites)
-    outer_x = width + row.ring_width
+def tap_devices(sites, solid=False, row=ROW):
+    """A and P (um2, um) of each tap region: the ring outline less its hole, or the solid outline.
+
+    P counts the inner edge of a ring too, as the kit's LVS deck does.
+    """
+    outer_x = row.width(sites) + row.ring_width
     result = {}
     for name, low, high in (("ptap1", row.p_ring_bottom[0], row.p_ring_inner[1]),
                             ("ntap1", row.n_ring_inner[0], row.n_ring_top[1])):
         outer_y = high - low
-        hole_x = outer_x - 2 * row.ring_width
-        hole_y = outer_y - 2 * row.ring_width
-        area = outer_x * outer_y - hole_x * hole_y
-        perimeter = 2 * (outer_x + outer_y) + 2 * (hole_x + hole_y)
+        area, perimeter = outer_x * outer_y, 2 * (outer_x + outer_y)
+        if not solid:
+            hole_x = outer_x - 2 * row.ring_width
+            hole_y = outer_y - 2 * row.ring_width
+            area -= hole_x * hole_y
+            perimeter += 2 * (hole_x + hole_y)
         result[name] = (round(area, 4), round(perimeter, 4))
     return result
 
 
+def ring_tap(sites, row=ROW):
+    return tap_devices(sites, solid=False, row=row)
+
+
 def solid_tap(sites, row=ROW):
-    """A and P of each tap region drawn solid (tap and one-site fill cells)."""
-    width = row.width(sites)
-    outer_x = width + row.ring_width
-    result = {}
-    for name, low, high in (("ptap1", row.p_ring_bottom[0], row.p_ring_inner[1]),
-                            ("ntap1", row.n_ring_inner[0], row.n_ring_top[1])):
-        outer_y = high - low
-        result[name] = (round(outer_x * outer_y, 4), round(2 * (outer_x + outer_y), 4))
-    return result
+    return tap_devices(sites, solid=True, row=row)

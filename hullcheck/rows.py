@@ -1,5 +1,4 @@
 # Row checks on a placed DEF
-"""Check that every row of a placed block is filled, tapped at both ends and within the tap distance."""
 
 import re
 import sys

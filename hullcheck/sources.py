@@ -1,5 +1,4 @@
 # Cell sources
-"""Read and check cells/NAME.toml and the schematic beside it."""
 
 import re
 import tomllib
@@ -138,17 +137,23 @@ def spice_value(text):
     return float(match.group(1)) * _SCALE[match.group(2).lower()]
 
 
+def spice_lines(path):
+    """The lines of a SPICE file with continuation lines joined."""
+    lines = []
+    for raw in Path(path).read_text().splitlines():
+        if raw.startswith("+") and lines:
+            lines[-1] += " " + raw[1:]
+        else:
+            lines.append(raw)
+    return lines
+
+
 def read_schematic(path):
     """Return (ports, elements) of the one subcircuit in a schematic file."""
     path = Path(path)
     if not path.is_file():
         raise SourceError(f"{path}: no such schematic")
-    lines = []
-    for raw in path.read_text().splitlines():
-        if raw.startswith("+") and lines:
-            lines[-1] += " " + raw[1:]
-        else:
-            lines.append(raw)
+    lines = spice_lines(path)
     ports, elements, open_subckt = None, [], False
     for line in lines:
         words = line.split()

@@ -1,9 +1,4 @@
 # Functional Verilog models
-"""Write a cell's Verilog model from the function in its source.
-
-Delays stay zero until Liberty exists; the models then take their specify
-delays from it.
-"""
 
 import re
 from pathlib import Path
@@ -46,6 +41,7 @@ def model(cell):
         lines.append("")
     for output in cell.outputs:
         lines.append(f"  assign {output} = {expression(cell.function[output], cell.inputs)};")
+    # delays stay zero until Liberty exists
     lines += ["", "  specify"]
     for output in cell.outputs:
         for pin in cell.inputs:

@@ -117,3 +117,24 @@ def test_garbled_report_fails(tmp_path):
                       "</categories></report-database>")
     with pytest.raises(check.CheckError):
         check.read_report(report, "rings.drc")
+
+
+def test_library_is_clean(root, tmp_path):
+    results = check.check(root / "build" / "gds" / "library.gds", work=tmp_path)
+    for name, result in sorted(results.items()):
+        verdicts = {rule: result.verdict(rule) for deck in check.RULES.values() for rule in deck}
+        print(name, verdicts)
+        assert not any(verdict.startswith("fail") for verdict in verdicts.values()), name
+
+
+def test_drawn_tap_area_against_the_formula(case_results, cells):
+    # the clean inverter's p+ ring: 2.22 x 2.32 um outline less its 1.62 x 1.72 um hole
+    hand = 2.22 * 2.32 - 1.62 * 1.72
+    notes = case_results["ring_clean"].notes["TAP.regions"]
+    ptap = next(note for note in notes if note.startswith("ptap1"))
+    words = ptap.split()
+    drawn, extracted = float(words[words.index("drawn") + 1]), float(words[words.index("extracted") + 1])
+    print(ptap)
+    assert drawn == pytest.approx(hand, abs=1e-4)
+    assert extracted == pytest.approx(hand, abs=1e-4)
+    assert cells["hc_inv_1"].taps()["ptap1"][0] == pytest.approx(hand, abs=1e-4)

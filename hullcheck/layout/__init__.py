@@ -1,1 +1,1 @@
-"""Layout generation for hullcheck cells."""
+# hullcheck layout generation

@@ -1,5 +1,4 @@
 # Cell drawing
-"""Draw a hullcheck cell with klayout.db, in the kit's layers."""
 
 import klayout.db as db
 

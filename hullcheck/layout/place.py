@@ -1,10 +1,4 @@
 # Device placement
-"""Place the device columns of a cell with OR-Tools CP-SAT.
-
-A column holds the NMOS and the PMOS of one gate net. It spans two Metal2
-tracks: the gate strip on one and the drain contacts on the other, so that
-both land on the Via1 grid. The solver picks each column's track and side.
-"""
 
 from dataclasses import dataclass
 
@@ -29,6 +23,9 @@ class PlacementError(Exception):
     pass
 
 
+# A column holds the NMOS and the PMOS of one gate net. It spans two Metal2
+# tracks, the gate strip on one and the drain contacts on the other, so that
+# both land on the Via1 grid.
 @dataclass
 class Column:
     gate: str

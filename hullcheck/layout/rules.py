@@ -1,5 +1,4 @@
 # Generator self-checks
-"""Row rules that the kit's DRC cannot see in one cell, checked on every generated cell."""
 
 import klayout.db as db
 

@@ -1,5 +1,4 @@
 # Placed-row cases for the row checks
-"""Write one-row DEF files from a list of (master, sites) in row order."""
 
 WIDTHS = {"hc_tap_1": 2, "hc_fill_1": 1, "hc_fill_2": 2, "hc_fill_4": 4, "hc_inv_1": 4, "gap": 1}
 

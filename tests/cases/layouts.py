@@ -1,9 +1,4 @@
 # Deck test cases
-"""Clean and violating layouts for every deck rule, drawn into one GDS.
-
-Each case is a top cell. Its expected hits are the rules it was drawn to
-break, and nothing else may be hit.
-"""
 
 import sys
 from dataclasses import dataclass, field
@@ -22,6 +17,8 @@ HIDERS = {"EXTBlock": (111, 0), "RES": (24, 0), "PolyRes": (128, 0), "Recog": (9
           "TRANS": (26, 0), "SalBlock": (28, 0)}
 
 
+# A case is a top cell; its expected hits are the rules it was drawn to break,
+# and no other rule may be hit
 @dataclass
 class Case:
     name: str

@@ -49,10 +49,12 @@ class CellResult:
         return min(values) if values else None
 
     def verdict(self, rule):
+        count = len(self.hits.get(rule, []))
+        if count:
+            return f"fail ({count})"
         if rule in self.not_applicable:
             return f"n/a ({self.not_applicable[rule]})"
-        count = len(self.hits.get(rule, []))
-        return "pass" if count == 0 else f"fail ({count})"
+        return "pass"
 
 
 def read_layout(path):
@@ -129,6 +131,9 @@ def read_report(path, deck):
         if category.name() not in known:
             raise CheckError(f"{path}: unknown category {category.name()}")
         found.setdefault(category.name(), [])
+    for rule in RULES[deck]:
+        if rule not in found:
+            raise CheckError(f"{path}: the report has no {rule} section")
     for item in database.each_item():
         name = database.category_by_id(item.category_id()).name()
         texts, box = [], db.DBox()

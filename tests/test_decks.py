@@ -138,3 +138,13 @@ def test_drawn_tap_area_against_the_formula(case_results, cells):
     assert drawn == pytest.approx(hand, abs=1e-4)
     assert extracted == pytest.approx(hand, abs=1e-4)
     assert cells["hc_inv_1"].taps()["ptap1"][0] == pytest.approx(hand, abs=1e-4)
+
+
+def test_report_without_a_rule_fails(tmp_path):
+    report = tmp_path / "short.lyrdb"
+    database = check.rdb.ReportDatabase("short")
+    database.create_category("RING.closed")
+    database.create_category("RING.width")
+    database.save(str(report))
+    with pytest.raises(check.CheckError, match="no RING.distance section"):
+        check.read_report(report, "rings.drc")

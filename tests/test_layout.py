@@ -2,7 +2,6 @@
 import hashlib
 
 import klayout.db as db
-import pytest
 
 from hullcheck.layout import draw, rules
 from hullcheck.row import ROW

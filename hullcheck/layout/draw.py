@@ -175,11 +175,12 @@ def draw_device(canvas, column, device, strips):
 
 
 def draw_routes(canvas, cell, strips):
-    rail = ROW.rail_width / 2
     pins = {}
     for net, pieces in strips.items():
         if net == "VSS" or net == "VDD":
             for role, x, low, high in pieces:
+                if (net == "VSS") != (high < ROW.nwell_bottom):
+                    raise DrawError(f"{cell.name}: {net} on a {role} across the wells is not routed")
                 if net == "VSS":
                     canvas.box("Metal1", x - STRAP / 2, 0, x + STRAP / 2, high)
                 else:

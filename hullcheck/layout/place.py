@@ -4,7 +4,7 @@ from dataclasses import dataclass
 
 from ortools.sat.python import cp_model
 
-from ..row import ROW, RULES
+from ..row import ROW
 
 # Solver limits, by count so that runs repeat exactly
 SEED = 1

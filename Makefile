@@ -9,10 +9,12 @@ CONFIG := signoff/hullcheck.toml
 all: cells verilog kit-lvs decks block
 
 cells:
+	@echo "make: $@ at $$(date +%T)"
 	$(PYTHON) -m hullcheck cells --out $(BUILD)
 	$(PYTHON) -m hullcheck lef --gds $(BUILD)/gds --out $(BUILD)/lef
 
 verilog:
+	@echo "make: $@ at $$(date +%T)"
 	$(PYTHON) -m hullcheck verilog --out $(BUILD)/verilog
 
 # Copy rebuilt views over the committed ones after a deliberate change
@@ -21,13 +23,16 @@ views: cells verilog
 	cp $(BUILD)/verilog/*.v verilog/
 
 extract: cells
+	@echo "make: $@ at $$(date +%T)"
 	signoff extract $(CONFIG)
 
 kit-lvs: cells
+	@echo "make: $@ at $$(date +%T)"
 	$(PYTHON) -m hullcheck kit-lvs --gds $(BUILD)/gds --out $(BUILD)/kitlvs --jobs $(JOBS)
 
 # the three hullcheck decks on every library cell
 decks: cells
+	@echo "make: $@ at $$(date +%T)"
 	$(PYTHON) -m hullcheck check $(BUILD)/gds/library.gds --work $(BUILD)/check/library --report $(BUILD)/check/library.lyrdb
 
 # every deck case, with its hits
@@ -37,6 +42,7 @@ cases:
 
 # the routed block of every row cell, from the rebuilt LEF and GDS
 block: cells
+	@echo "make: $@ at $$(date +%T)"
 	mkdir -p $(BUILD)/block
 	@status=0; env BLOCK_OUT=$(BUILD)/block BLOCK_LEF=$(BUILD)/lef time -v -o $(BUILD)/block/flow.time \
 		openroad -exit -no_init flow/block.tcl > $(BUILD)/block/flow.out 2>&1 || status=$$?; \
@@ -47,10 +53,12 @@ block: cells
 	$(PYTHON) -m hullcheck check $(BUILD)/block/hc_block.gds --work $(BUILD)/check/block --report $(BUILD)/check/block.lyrdb
 
 pytest: cells verilog extract block
+	@echo "make: $@ at $$(date +%T)"
 	$(PYTHON) -m pytest -q -rA tests
 
 # signoff's exit code is the verdict: FAIL and ERROR are non-zero, OPEN is zero
-signoff: cells verilog
+signoff: cells verilog block
+	@echo "make: $@ at $$(date +%T)"
 	@status=0; signoff run $(CONFIG) || status=$$?; \
 	echo "pending items (signoff/pending):"; cat signoff/pending; exit $$status
 

@@ -87,13 +87,16 @@ lines.each_with_index do |line, index|
   place = nil
 end
 
-# Credit each tap to the smallest drawn region of its kind whose box holds its place
+# Credit each tap to the smallest drawn region of its kind whose box holds its
+# place and whose area can hold it; the place is the centre of the device's box,
+# which for a ring lies in its hole, perhaps over another region
 owner = {}
 taps.each_with_index do |tap, index|
   best = nil
   drawn[tap[:kind]].each do |polygon|
     box = polygon.bbox.to_dtype(dbu)
     next unless box.contains?(tap[:at])
+    next if polygon.area * dbu * dbu < tap[:area] - tolerance
     best = polygon if best.nil? || box.area < best.bbox.to_dtype(dbu).area
   end
   owner[index] = best

@@ -443,7 +443,9 @@ flagged.
 PDK in net-only mode and compares the extracted taps with the tap regions of
 the layout. It does not copy the kit's deck. The kit's deck gives each tap
 device a place (the centre of its box), and a device is credited to the
-smallest drawn tap region of its kind whose box holds that place. A tap drops out of the
+smallest drawn tap region of its kind whose box holds that place and whose
+area is no less than the device's A less the tolerance. A ring's place lies
+in its hole, so a tap island in that hole does not take the ring's area. A tap drops out of the
 extracted netlist, while the kit's DRC stays silent, when its label is
 missing or on another layer, when EXTBlock, RES, PolyRes, Recog, TRANS or
 SalBlock covers it, or when the NWell lacks its ``well`` label. Each of these

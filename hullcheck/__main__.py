@@ -92,7 +92,7 @@ def main(argv=None):
         if name in ("lef", "kit-lvs"):
             command.add_argument("--gds", default="build/gds")
         if name == "kit-lvs":
-            command.add_argument("--jobs", type=int, default=os.cpu_count() or 1)
+            command.add_argument("--jobs", type=int, default=len(os.sched_getaffinity(0)))
         command.set_defaults(function=function)
     arguments = parser.parse_args(argv)
     try:

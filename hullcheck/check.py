@@ -215,7 +215,7 @@ def check(gds, cells=None, work=None, report=None, jobs=None):
         folder = work / name / deck.split(".")[0]
         return deck, name, run_deck(deck, path, name, folder / f"{deck}.lyrdb", folder)
 
-    with ThreadPoolExecutor(max_workers=jobs or os.cpu_count() or 1) as pool:
+    with ThreadPoolExecutor(max_workers=jobs or len(os.sched_getaffinity(0))) as pool:
         for deck, name, found in pool.map(one, jobs_list):
             for rule, items in found.items():
                 for text, box in items:

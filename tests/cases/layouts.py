@@ -147,6 +147,21 @@ def tall_ring(hole_width):
     return drawing
 
 
+def island_in_ring(editor):
+    """A 4 um p+ ring around a contacted ptap1 island at the centre of its hole."""
+    ring = db.Region(box(-0.3, -0.3, 4.3, 4.3)) - db.Region(box(0, 0, 4.0, 4.0))
+    island = db.Region(box(1.7, 1.7, 2.3, 2.3))
+    for region, label in ((ring, (2.0, -0.15)), (island, (2.0, 2.0))):
+        editor.add_region("Activ", region)
+        editor.add_region("pSD", region.sized(um(0.03)))
+        editor.add_region("Substrate", region.sized(um(0.03)))
+        editor.label("sub!", *label)
+        x, y = label
+        editor.add("Cont", box(x - 0.08, y - 0.08, x + 0.08, y + 0.08))
+        editor.add("Metal1", box(x - 0.2, y - 0.13, x + 0.2, y + 0.13))
+        editor.canvas.text("Metal1.text", "VSS", x, y)
+
+
 # Tap deck cases
 def cover_p_ring(layer, part):
     def drawing(editor):
@@ -240,6 +255,7 @@ CASES = [
          ("hc_inv_1", hide_piece(0.30))),
     Case("tap_hidden_0.105", {"TAP.seen"}, "EXTBlock over 0.105 um2 of the p+ ring, past the tolerance",
          ("hc_inv_1", hide_piece(0.35))),
+    Case("tap_island_in_ring", set(), "a ptap1 island centred in the hole of a ptap1 ring", (None, island_in_ring)),
     Case("tap_on_vdd", {"TAP.net"}, "hc_tap_1 with its ptap1 tied to VDD", ("hc_tap_1", tap_on_vdd)),
     Case("tap_pmos_without_ring", {"RING.closed", "RING.distance", "TAP.well"}, "hc_inv_1 without its n+ ring",
          ("hc_inv_1", no_n_ring)),

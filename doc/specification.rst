@@ -252,10 +252,12 @@ delay and power comparison use.
 
 The placement solver (OR-Tools CP-SAT, one worker, fixed seed) orders and
 flips the NMOS and PMOS columns within the fixed width. The width may be at
-most one site above the least feasible width, which the solver reports. The
-sensitive spacing limit is a hard constraint, and the objective is the
-largest smallest spacing over the sensitive pairs. A cell whose solver ends
-without a proven optimum or without a placement fails the build.
+most one site above the least feasible width, which the solver reports. In
+a cell with sensitive pairs (*planned* with the DCVSL cells) the spacing
+limit is a hard constraint, and the objective is the largest smallest
+spacing over the pairs. A cell whose solver ends without a proven optimum or
+without a placement fails the build. The solver's limit is a count of
+conflicts, never seconds, so two runs give the same GDS.
 
 Sensitive nodes are labelled ``sensitive:GROUP:NET`` on TEXT over the node's
 Metal1, and the nets of one group form the pairs. The diffusion of a node is

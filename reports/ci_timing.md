@@ -1,23 +1,29 @@
 # CI timing
 
-The figures come from two clean-clone runs of `.ci/run` with an empty HOME, both at commit d026d50 ("Fail a deck report that lacks a rule, put hits ahead of not applicable, guard supply straps"). The first ran on all eight cores of the machine, the second pinned to two cores with `taskset -c 0,1`. Times are wall seconds.
+The figures come from two clean-clone runs of `.ci/run` with an empty HOME, both at commit a256b5a ("Credit a tap to a region that can hold it, step times in make, CI timing report"). The first ran on all eight cores of the machine, the second pinned to two cores with `taskset -c 0,1`. Times are wall seconds, read from the `make:` step lines and signoff's own report.
 
 | step | 8 cores | 2 cores |
 |---|---|---|
-| install, venv | 40 | 35 |
-| pytest (111 tests, with cells, extraction and the block) | 91 | 120 |
-| whole `.ci/run` | 250 | 380 |
+| install, venv | 44 | 43 |
+| cells, LEF, Verilog, extraction | 6 | 8 |
+| block: flow, row check, GDS, decks | 16 | 17 |
+| pytest (112 tests) | 107 | 118 |
+| kit LVS of the five cells | 12 | 30 |
+| decks on the library | 16 | 15 |
+| `signoff run`, whole | 82 | 157 |
+| whole `.ci/run` | 283 | 387 |
 
-signoff's own times for each check in the same runs:
+signoff's time for each check in the same runs:
 
 | check | 8 cores | 2 cores |
 |---|---|---|
-| drc (5 cells) | 14 | 32 |
-| abutment | 15 | 60 |
-| lvs, pex | 1 | 5 |
-| logic | 9 | 33 |
-| routed (block DRC and LVS) | 17 | 50 |
-| faults (3) | 53 | 100 |
+| drc (five cells) | 16 | 44 |
+| abutment | 17 | 59 |
+| lvs | 2 | 5 |
+| pex | 2 | 5 |
+| logic | 10 | 18 |
+| routed (block DRC and LVS) | 18 | 57 |
+| faults (three) | 63 | 96 |
 | lock, lef, original, rebuilt | 0 | 0 |
 
-The OpenROAD flow of `hc_block` took 1.8 s of wall time and 0.58 GB at its peak on eight cores. Generating the five cells takes well under a second, and the three decks on the whole library take about 11 s, most of it one run of the kit's LVS deck.
+The OpenROAD flow of `hc_block` took 1.8 s of wall time and 0.58 GB at its peak. Generating the five cells takes well under a second. The three decks on the whole library take 11 to 16 s, most of it one run of the kit's LVS deck.

@@ -148,3 +148,20 @@ def test_report_without_a_rule_fails(tmp_path):
     database.save(str(report))
     with pytest.raises(check.CheckError, match="no RING.distance section"):
         check.read_report(report, "rings.drc")
+
+
+@pytest.mark.parametrize("stand_in,message", [
+    ("garbled.lvs", "device without its place comment"),
+    ("no_place.lvs", "device without its place comment"),
+    ("silent.lvs", "the kit's LVS deck failed"),
+])
+def test_tap_deck_refuses_a_bad_kit_run(root, tmp_path, stand_in, message):
+    command = ["klayout", "-b", "-r", str(root / "decks/taps.lvs"),
+               "-rd", f"input={root / 'build/gds/hc_inv_1.gds'}", "-rd", "topcell=hc_inv_1",
+               "-rd", f"report={tmp_path / 'taps.lyrdb'}", "-rd", f"work={tmp_path}",
+               "-rd", f"kit_deck={root / 'tests/cases/kit' / stand_in}"]
+    result = subprocess.run(command, capture_output=True, text=True)
+    print(result.stdout[-400:])
+    assert result.returncode != 0
+    assert message in result.stdout + result.stderr
+    assert not (tmp_path / "taps.lyrdb").exists()

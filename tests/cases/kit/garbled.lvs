@@ -1,0 +1,2 @@
+# stand-in for the kit's LVS deck: a netlist cut off in a tap line
+File.write($target_netlist, "* cell probe\n.SUBCKT probe\nR$1 VSS\n.ENDS probe\n")

@@ -1,0 +1,2 @@
+# stand-in for the kit's LVS deck: it writes no netlist
+puts "nothing written"

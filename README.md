@@ -2,7 +2,7 @@
 
 hullcheck is a set of extra KLayout rule decks, with Python drivers, for upset-tolerant, guard-ringed standard cells on the IHP SG13G2 PDK. It catches what the kit's own DRC and LVS decks do not: guard rings that are not closed or lie too far from their devices, tap devices that LVS does not see or sees on the wrong nets, and labelled charge-sensitive node pairs drawn closer than their minimum spacing.
 
-The decks are proved on a small library of the project's own, drawn on a 5.46 um row (13 Metal1 tracks) in which every cell closes a p+ ring around its NMOS and an n+ ring around its PMOS. Both rings are tap devices (`ptap1` and `ntap1`) that the kit's LVS deck extracts. A critical-charge study compares the cells with the nearest gates of the kit's sg13g2_stdcell. The row, the ring policy and the limits are given in `doc/specification.rst`, and the design review in `doc/design_review.rst`.
+The decks are proved on a small library of the project's own, drawn on a 5.46 um row (13 Metal1 pitches, ten of them usable tracks) in which every cell closes a p+ ring around its NMOS and an n+ ring around its PMOS. Both rings are tap devices (`ptap1` and `ntap1`) that the kit's LVS deck extracts. A critical-charge study of the cells against the nearest gates of the kit's sg13g2_stdcell is planned, and stands in the pending list. The row, the ring policy and the limits are given in `doc/specification.rst`, and the design review in `doc/design_review.rst`.
 
 ## Set-up
 
@@ -31,7 +31,7 @@ Each cell is generated from two sources in `cells/`. `NAME.toml` gives the devic
 | `hc_fill_2` | rails and rings | 2 | 5.24 | sg13g2_fill_2 | 3.63 |
 | `hc_fill_4` | rails and rings | 4 | 10.48 | sg13g2_fill_4 | 7.26 |
 
-The areas are the `area_um2` figures of the signoff run that CI makes; the kit's are its LEF sizes.
+The areas are the `area_um2` figures of the signoff run inside the clean-clone CI run at commit a256b5a (see `reports/ci_timing.md`). The kit's areas are the sizes in its LEF.
 
 ## The decks
 

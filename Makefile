@@ -38,7 +38,9 @@ decks: cells
 # every deck case, with its hits
 cases:
 	$(PYTHON) tests/cases/layouts.py $(BUILD)/cases/cases.gds
-	-$(PYTHON) -m hullcheck check $(BUILD)/cases/cases.gds --work $(BUILD)/check/cases --report $(BUILD)/check/cases.lyrdb
+	@status=0; $(PYTHON) -m hullcheck check $(BUILD)/cases/cases.gds --work $(BUILD)/check/cases \
+		--report $(BUILD)/check/cases.lyrdb || status=$$?; \
+	[ $$status -le 1 ] || { echo "make: a deck could not run on the cases"; exit $$status; }
 
 # the routed block of every row cell, from the rebuilt LEF and GDS
 block: cells

@@ -103,6 +103,9 @@ def not_applicable(held):
 
 def run_deck(deck, gds, top, report, work):
     work.mkdir(parents=True, exist_ok=True)
+
+    # remove an earlier report so that a deck that writes none cannot pass on it
+    Path(report).unlink(missing_ok=True)
     command = ["klayout", "-b", "-r", str(DECKS / deck), "-rd", f"input={Path(gds).resolve()}",
                "-rd", f"topcell={top}", "-rd", f"report={Path(report).resolve()}"]
     if deck == "taps.lvs":
@@ -183,8 +186,7 @@ def owner(places, box):
 def check(gds, cells=None, work=None, report=None, jobs=None):
     """Run the three decks; return {cell: CellResult}. Raises CheckError when a deck cannot run."""
     layout = read_layout(gds)
-    tops = [layout.cell(index).name for index in layout.each_top_cell()]
-    names = tops
+    names = [layout.cell(index).name for index in layout.each_top_cell()]
     if cells:
         missing = [name for name in cells if layout.cell(name) is None]
         if missing:
@@ -193,9 +195,7 @@ def check(gds, cells=None, work=None, report=None, jobs=None):
     if SCAN_TOP in names:
         raise CheckError(f"{gds}: a cell named {SCAN_TOP} clashes with the scan")
     work = Path(work or Path("build") / "check" / Path(gds).stem)
-    if work.exists():
-        shutil.rmtree(work)
-    work.mkdir(parents=True)
+    work.mkdir(parents=True, exist_ok=True)
     results = {name: CellResult(name) for name in names}
     for name in names:
         results[name].not_applicable = not_applicable(contents(layout, layout.cell(name)))
@@ -256,12 +256,16 @@ def main(argv):
     arguments = parser.parse_args(argv)
     try:
         results = check(arguments.layout, arguments.cell, arguments.work, arguments.report)
+        return print_results(results)
     except CheckError as error:
         print(f"error: {error}", file=sys.stderr)
         return 2
     except Exception as error:  # a crash is never a pass
         print(f"error: the check crashed: {type(error).__name__}: {error}", file=sys.stderr)
         return 2
+
+
+def print_results(results):
     failed = False
     for name, result in results.items():
         for deck in RULES.values():

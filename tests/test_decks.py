@@ -165,3 +165,15 @@ def test_tap_deck_refuses_a_bad_kit_run(root, tmp_path, stand_in, message):
     assert result.returncode != 0
     assert message in result.stdout + result.stderr
     assert not (tmp_path / "taps.lyrdb").exists()
+
+
+def test_stale_report_does_not_pass(root, tmp_path, monkeypatch):
+    decks = tmp_path / "decks"
+    decks.mkdir()
+    (decks / "rings.drc").write_text('puts "writes no report"\n')
+    monkeypatch.setattr(check, "DECKS", decks)
+    report = tmp_path / "run" / "rings.drc.lyrdb"
+    report.parent.mkdir()
+    report.write_text("<report-database/>")
+    with pytest.raises(check.CheckError, match="no report"):
+        check.run_deck("rings.drc", root / "build/gds/hc_inv_1.gds", "hc_inv_1", report, tmp_path / "run")

@@ -100,11 +100,10 @@ class Editor:
 
 
 INVERTER_WIDTH = 1.92
-TAP_WIDTH = 0.96
 
 
 # Ring deck cases
-def inverter(editor):
+def unchanged(editor):
     pass
 
 
@@ -230,7 +229,7 @@ def pair(spacing, first="sensitive:pair:n1", second="sensitive:pair:n2", start=0
 
 
 CASES = [
-    Case("ring_clean", set(), "hc_inv_1 as generated", ("hc_inv_1", inverter)),
+    Case("ring_clean", set(), "hc_inv_1 as generated", ("hc_inv_1", unchanged)),
     Case("ring_gap_p", {"RING.closed"}, "a gap cut into the inner p+ stripe", ("hc_inv_1", gap_in_inner_p_stripe)),
     Case("ring_gap_n", {"RING.closed"}, "a gap cut into the inner n+ stripe", ("hc_inv_1", gap_in_inner_n_stripe)),
     Case("ring_width_p", {"RING.width"}, "inner p+ stripe 0.005 um under the ring width",
@@ -240,7 +239,7 @@ CASES = [
     Case("ring_distance_at", set(), "channel centre exactly at the ring distance", (None, tall_ring(3.0))),
     Case("ring_distance_past", {"RING.distance"}, "channel centre 0.005 um past the ring distance",
          (None, tall_ring(3.01))),
-    Case("tap_clean", set(), "hc_tap_1 as generated", ("hc_tap_1", inverter)),
+    Case("tap_clean", set(), "hc_tap_1 as generated", ("hc_tap_1", unchanged)),
     Case("tap_no_sub_label", {"TAP.seen", "TAP.well"}, "p+ ring without its sub! label",
          ("hc_inv_1", drop_sub_label)),
     Case("tap_sub_label_in_hole", {"TAP.seen", "TAP.well"}, "sub! label in the hole, off the marker",

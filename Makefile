@@ -4,16 +4,26 @@ BUILD := build
 JOBS ?= $(shell nproc)
 CONFIG := signoff/hullcheck.toml
 
+# Make the environment only for the default PYTHON. An interpreter given on the command line is used as it is.
+ENVIRONMENT := $(if $(filter .venv/bin/python,$(PYTHON)),.venv/requirements.stamp)
+
 .PHONY: all cells verilog views extract kit-lvs decks cases block pytest signoff test clean
 
 all: cells verilog kit-lvs decks block
 
-cells:
+# Python environment, made again whenever requirements.txt is newer
+.venv/requirements.stamp: requirements.txt
+	@echo "make: Python environment at $$(date +%T)"
+	python3 -m venv .venv
+	.venv/bin/pip install --disable-pip-version-check -q -r requirements.txt
+	touch $@
+
+cells: $(ENVIRONMENT)
 	@echo "make: $@ at $$(date +%T)"
 	$(PYTHON) -m hullcheck cells --out $(BUILD)
 	$(PYTHON) -m hullcheck lef --gds $(BUILD)/gds --out $(BUILD)/lef
 
-verilog:
+verilog: $(ENVIRONMENT)
 	@echo "make: $@ at $$(date +%T)"
 	$(PYTHON) -m hullcheck verilog --out $(BUILD)/verilog
 
@@ -26,24 +36,24 @@ extract: cells
 	@echo "make: $@ at $$(date +%T)"
 	signoff extract $(CONFIG)
 
-kit-lvs: cells
+kit-lvs: $(ENVIRONMENT) cells
 	@echo "make: $@ at $$(date +%T)"
 	$(PYTHON) -m hullcheck kit-lvs --gds $(BUILD)/gds --out $(BUILD)/kitlvs --jobs $(JOBS)
 
 # the three hullcheck decks on every library cell
-decks: cells
+decks: $(ENVIRONMENT) cells
 	@echo "make: $@ at $$(date +%T)"
 	$(PYTHON) -m hullcheck check $(BUILD)/gds/library.gds --work $(BUILD)/check/library --report $(BUILD)/check/library.lyrdb
 
 # every deck case, with its hits
-cases:
+cases: $(ENVIRONMENT)
 	$(PYTHON) tests/cases/layouts.py $(BUILD)/cases/cases.gds
 	@status=0; $(PYTHON) -m hullcheck check $(BUILD)/cases/cases.gds --work $(BUILD)/check/cases \
 		--report $(BUILD)/check/cases.lyrdb || status=$$?; \
 	[ $$status -le 1 ] || { echo "make: a deck could not run on the cases"; exit $$status; }
 
 # the routed block of every row cell, from the rebuilt LEF and GDS
-block: cells
+block: $(ENVIRONMENT) cells
 	@echo "make: $@ at $$(date +%T)"
 	mkdir -p $(BUILD)/block
 	@status=0; env BLOCK_OUT=$(BUILD)/block BLOCK_LEF=$(BUILD)/lef time -v -o $(BUILD)/block/flow.time \
@@ -54,7 +64,7 @@ block: cells
 	$(PYTHON) flow/def2gds.py $(BUILD)/block/hc_block.def $(BUILD)/lef $(BUILD)/gds $(BUILD)/block/hc_block.gds
 	$(PYTHON) -m hullcheck check $(BUILD)/block/hc_block.gds --work $(BUILD)/check/block --report $(BUILD)/check/block.lyrdb
 
-pytest: cells verilog extract block
+pytest: $(ENVIRONMENT) cells verilog extract block
 	@echo "make: $@ at $$(date +%T)"
 	$(PYTHON) -m pytest -q -rA tests
 

@@ -15,19 +15,105 @@ FileUtils.mkdir_p(work)
 source($input, $topcell)
 flat
 top_name = source.cell_name
+dbu = source.layout.dbu
 
 # Run the kit's own deck by path, net-only and unsimplified so that each tap
-# stays one device. Nothing of that deck is copied here.
+# stays one device. A two-line wrapper includes the deck unchanged and saves its
+# extraction database, which holds the shapes of every device terminal.
 netlist_path = File.join(work, "#{top_name}_extracted.cir")
-File.delete(netlist_path) if File.exist?(netlist_path)
-command = ["klayout", "-b", "-r", kit_deck,
+database_path = File.join(work, "#{top_name}_extracted.l2n")
+wrapper = File.join(work, "kit_wrapper.lvs")
+[netlist_path, database_path].each { |path| File.delete(path) if File.exist?(path) }
+File.write(wrapper, "# %include #{File.expand_path(kit_deck)}\nl2n_data.write_l2n(#{database_path.inspect})\n")
+command = ["klayout", "-b", "-r", wrapper,
            "-rd", "input=#{File.expand_path($input)}", "-rd", "topcell=#{top_name}",
            "-rd", "run_mode=flat", "-rd", "net_only=true", "-rd", "no_simplify=true",
            "-rd", "spice_comments=true", "-rd", "log=#{File.join(work, "#{top_name}.log")}",
            "-rd", "target_netlist=#{netlist_path}"]
 output = File.join(work, "#{top_name}.out")
 ok = system(*command, out: output, err: [:child, :out])
-raise "the kit's LVS deck failed (see #{output})" unless ok && File.file?(netlist_path)
+raise "the kit's LVS deck failed (see #{output})" unless ok && File.file?(netlist_path) && File.file?(database_path)
+
+# Read every device line of the kit's netlist; a line that does not parse stops the deck
+nodes = { "R" => 2, "C" => 2, "D" => 2, "M" => 4 }
+lines = []
+File.readlines(netlist_path).each_with_index do |line, index|
+  if line.start_with?("+") && !lines.empty?
+    lines[-1][1] = lines[-1][1].chomp + " " + line[1..-1].strip
+  else
+    lines << [index + 1, line.chomp]
+  end
+end
+listed = {}
+lines.each do |number, line|
+  next if line.strip.empty? || line.start_with?("*") || line =~ /^\.(SUBCKT|ENDS)\b/i
+  words = line.split
+  where = "#{netlist_path}:#{number}"
+  params = words.drop_while { |word| !word.include?("=") }
+  positional = words[1, words.size - 1 - params.size] || []
+  kind = words[0][0].upcase
+  readable = params.all? { |word| word =~ /\A\w+=\S+\z/ }
+  readable &&= case kind
+               when "R", "C", "D", "M" then positional.size == nodes[kind] + 1
+               when "Q" then [4, 5].include?(positional.size)
+               when "X" then positional.size >= 2
+               else false
+               end
+  raise "#{where}: cannot read line '#{line}'" unless readable
+  next unless kind == "R" && ["ptap1", "ntap1"].include?(positional[2])
+  area = params.find { |word| word.start_with?("A=") }
+  raise "#{where}: #{positional[2]} without A" unless area
+  value = area.sub("A=", "")
+  scale = { "p" => 1.0, "n" => 1e3, "u" => 1e6, "f" => 1e-3 }[value[-1]]
+  raise "#{where}: cannot read #{area}" unless scale && value[0..-2] =~ /\A[0-9.]+([eE][+-]?[0-9]+)?\z/
+  listed[words[0].sub(/\AR/i, "")] = { kind: positional[2], area: value[0..-2].to_f * scale }
+end
+
+# Read the extraction database: taps with the shapes of their tie, MOS with their bodies
+extraction = RBA::LayoutToNetlist.new
+extraction.read(database_path)
+raise "#{database_path}: database unit #{extraction.internal_layout.dbu} is not the layout's #{dbu}" if (extraction.internal_layout.dbu - dbu).abs > 1e-12
+circuits = extraction.netlist.each_circuit_top_down.to_a
+raise "#{database_path}: no circuit for #{top_name}" unless circuits.size >= 1 && circuits[0].name == top_name
+circuit = circuits[0]
+
+def hullcheck_terminal_shapes(extraction, device, name)
+  id = device.device_class.terminal_id(name)
+  net = device.net_for_terminal(id)
+  raise "device #{device.expanded_name} has no #{name} net" unless net
+  shapes = RBA::Region.new
+  net.each_terminal do |reference|
+    next unless reference.device.id == device.id && reference.terminal_id == id
+    extraction.shapes_of_terminal(reference).each_value { |region| shapes += region }
+  end
+  [net, shapes.merged]
+end
+
+taps = []
+bodies = []
+circuit.each_device do |device|
+  model = device.device_class.name
+  if model == "ptap1" || model == "ntap1"
+    tie, shapes = hullcheck_terminal_shapes(extraction, device, "TIE")
+    well, _ = hullcheck_terminal_shapes(extraction, device, "WELL")
+    raise "#{database_path}: #{model} #{device.expanded_name} has no tie shapes" if shapes.is_empty?
+    taps << { kind: model, name: device.expanded_name, area: device.parameter("A"), tie: tie,
+              well: well.cluster_id, shapes: shapes }
+  elsif model =~ /nmos|pmos/
+    body, _ = hullcheck_terminal_shapes(extraction, device, "B")
+    _, gate = hullcheck_terminal_shapes(extraction, device, "G")
+    raise "#{database_path}: #{model} #{device.expanded_name} has no gate shapes" if gate.is_empty?
+    bodies << { kind: model =~ /nmos/ ? "ptap1" : "ntap1", body: body, name: device.expanded_name,
+                at: gate.bbox.center.to_dtype(dbu) }
+  end
+end
+
+# The netlist and the database must list the same taps
+extracted = taps.map { |tap| [tap[:name], tap] }.to_h
+unless listed.keys.sort == extracted.keys.sort &&
+       listed.all? { |name, tap| tap[:kind] == extracted[name][:kind] && (tap[:area] - extracted[name][:area]).abs < 1e-6 }
+  raise "the kit's netlist and its extraction database list different taps (#{listed.keys.sort.join(" ")} against #{extracted.keys.sort.join(" ")})"
+end
 
 # Drawn tap Activ: p+ outside NWell and n+ inside it, away from any gate
 activ = input(1, 0)
@@ -38,66 +124,15 @@ drawn = {
   "ptap1" => activ.and(psd).not(nwell).not_interacting(gatpoly).data.merged,
   "ntap1" => activ.not(psd).and(nwell).not_interacting(gatpoly).data.merged,
 }
-dbu = source.layout.dbu
+limit = (tolerance / dbu / dbu).round
 
-# Read the devices of the extracted netlist; each has its place in the comment before it
-lines = []
-File.readlines(netlist_path).each do |line|
-  if line.start_with?("+") && !lines.empty?
-    lines[-1] = lines[-1].chomp + " " + line[1..-1].strip
-  else
-    lines << line.chomp
-  end
-end
-taps = []
-bodies = []
-place = nil
-lines.each_with_index do |line, index|
-  if line =~ /^\* device instance \S+ \S+ \S+ (-?[0-9.e+-]+),(-?[0-9.e+-]+) (\S+)$/
-    place = [$1.to_f, $2.to_f, $3]
-    next
-  end
-  next if line.strip.empty? || line.start_with?("*") || line =~ /^\.(SUBCKT|ENDS)/i
-  words = line.split
-  kind = words[0][0].upcase
-  raise "#{netlist_path}:#{index + 1}: device without its place comment" if "RMCDQX".include?(kind) && place.nil?
-  case kind
-  when "R"
-    model = words[3]
-    if model == "ptap1" || model == "ntap1"
-      raise "#{netlist_path}:#{index + 1}: #{model} at #{place[2]}'s place" unless place[2] == model
-      area = words.find { |word| word.start_with?("A=") }
-      raise "#{netlist_path}:#{index + 1}: #{model} without A" unless area
-      value = area.sub("A=", "")
-      scale = { "p" => 1.0, "n" => 1e3, "u" => 1e6, "f" => 1e-3 }[value[-1]]
-      raise "#{netlist_path}:#{index + 1}: cannot read #{area}" unless scale && value[0..-2] =~ /^[0-9.eE+-]+$/
-      taps << { kind: model, area: value[0..-2].to_f * scale, tie: words[1], well: words[2],
-                at: RBA::DPoint.new(place[0], place[1]) }
-    end
-  when "M"
-    model = words[5]
-    if model =~ /nmos|pmos/
-      bodies << { kind: model =~ /nmos/ ? "ptap1" : "ntap1", body: words[4], name: words[0],
-                  at: RBA::DPoint.new(place[0], place[1]) }
-    end
-  when "C", "D", "Q", "X"
-  else
-    raise "#{netlist_path}:#{index + 1}: cannot read line '#{line}'"
-  end
-  place = nil
-end
-
-# Credit each tap to the smallest drawn region of its kind whose box holds its
-# place and whose area can hold it; the place is the centre of the device's box,
-# which for a ring lies in its hole, perhaps over another region
+# Credit each tap to the drawn region that its tie shapes overlap most
 owner = {}
 taps.each_with_index do |tap, index|
-  best = nil
+  best, best_area = nil, 0
   drawn[tap[:kind]].each do |polygon|
-    box = polygon.bbox.to_dtype(dbu)
-    next unless box.contains?(tap[:at])
-    next if polygon.area * dbu * dbu < tap[:area] - tolerance
-    best = polygon if best.nil? || box.area < best.bbox.to_dtype(dbu).area
+    overlap = (tap[:shapes] & RBA::Region.new(polygon)).area
+    best, best_area = polygon, overlap if overlap > best_area
   end
   owner[index] = best
 end
@@ -111,38 +146,44 @@ on_net.description = "ptap1 not tied to VSS, or ntap1 not tied to VDD"
 well_tap = database.create_category("TAP.well")
 well_tap.description = "MOS body with no tap device of its kind on its well"
 regions = database.create_category("TAP.regions")
-regions.description = "drawn and extracted tap area of each connected tap region, um2"
+regions.description = "drawn, extracted and unseen tap area of each connected tap region, um2"
 
-# TAP.seen: each connected tap region against the devices credited to it
+# TAP.seen: each connected tap region against the shapes of the taps extracted from it
 ["ptap1", "ntap1"].each do |kind|
+  covered = RBA::Region.new
+  taps.each { |tap| covered += tap[:shapes] if tap[:kind] == kind }
   drawn[kind].each do |polygon|
-    area = polygon.area * dbu * dbu
-    extracted = 0.0
-    taps.each_with_index { |tap, index| extracted += tap[:area] if owner[index] == polygon }
+    region = RBA::Region.new(polygon)
+    unseen = (region - covered).area
+    credited = 0.0
+    taps.each_with_index { |tap, index| credited += tap[:area] if owner[index] == polygon }
     note = database.create_item(top.rdb_id, regions.rdb_id)
     note.add_value(polygon.to_dtype(dbu))
-    note.add_value("#{kind} at #{polygon.bbox.to_dtype(dbu)} drawn #{format("%.4f", area)} extracted #{format("%.4f", extracted)}")
-    next if (area - extracted).abs <= tolerance
+    note.add_value("#{kind} at #{polygon.bbox.to_dtype(dbu)} drawn #{format("%.4f", region.area * dbu * dbu)} " \
+                   "extracted #{format("%.4f", credited)} unseen #{format("%.4f", unseen * dbu * dbu)}")
+    next if unseen <= limit
     item = database.create_item(top.rdb_id, seen.rdb_id)
     item.add_value(polygon.to_dtype(dbu))
-    item.add_value("#{kind} region of #{format("%.3f", area)} um2 has #{format("%.3f", extracted)} um2 of extracted tap")
+    item.add_value("#{kind} region of #{format("%.3f", region.area * dbu * dbu)} um2 has " \
+                   "#{format("%.3f", unseen * dbu * dbu)} um2 that the kit's LVS does not extract")
   end
 end
-taps.each_with_index do |tap, index|
-  next if owner[index]
+taps.each do |tap|
+  outside = (tap[:shapes] - drawn[tap[:kind]]).area
+  next if outside <= limit
   item = database.create_item(top.rdb_id, seen.rdb_id)
-  item.add_value(RBA::DBox.new(tap[:at], tap[:at]).enlarged(0.1, 0.1))
-  item.add_value("#{tap[:kind]} of #{format("%.3f", tap[:area])} um2 lies in no drawn tap region")
+  item.add_value(tap[:shapes].bbox.to_dtype(dbu))
+  item.add_value("#{tap[:kind]} #{tap[:name]} has #{format("%.3f", outside * dbu * dbu)} um2 outside every drawn tap region")
 end
 
 # TAP.net: ties on their own supply
 taps.each do |tap|
   supply = tap[:kind] == "ptap1" ? "VSS" : "VDD"
-  name = tap[:tie]
+  name = tap[:tie].name.to_s.empty? ? tap[:tie].expanded_name : tap[:tie].name
   # a label repeated in a layout names nets VSS, VSS$1 and so on
   next if name =~ /\A#{supply}(\$\d+)?\z/
   item = database.create_item(top.rdb_id, on_net.rdb_id)
-  item.add_value(RBA::DBox.new(tap[:at], tap[:at]).enlarged(0.1, 0.1))
+  item.add_value(tap[:shapes].bbox.to_dtype(dbu))
   item.add_value("#{tap[:kind]} tied to #{name}, not #{supply}")
 end
 
@@ -167,13 +208,13 @@ bodies.each do |body|
     nearest, nearest_distance = polygon, distance if nearest.nil? || distance < nearest_distance
   end
   served = nearest && taps.each_with_index.any? do |tap, index|
-    owner[index] == nearest && tap[:well] == body[:body]
+    owner[index] == nearest && tap[:well] == body[:body].cluster_id
   end
   next if served
   item = database.create_item(top.rdb_id, well_tap.rdb_id)
   item.add_value(RBA::DBox.new(body[:at], body[:at]).enlarged(0.1, 0.1))
   place = body[:kind] == "ptap1" ? "p+ tap region" : "n+ tap region"
-  item.add_value("#{body[:name]}: the nearest #{place} has no #{body[:kind]} on the body net #{body[:body]}")
+  item.add_value("#{body[:name]}: the nearest #{place} has no #{body[:kind]} on the body net #{body[:body].expanded_name}")
 end
 
 database.save($report)

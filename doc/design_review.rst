@@ -227,3 +227,129 @@ list until that part is built and its test passes.
        search range. Rule in the Specification, section Critical-charge
        study. Case in the pending list.
      - Comes with the critical-charge study.
+
+Probe of the built decks
+------------------------
+
+The built decks were later run on layouts that no test drew: transformed and
+repeated instances, blocks inside an outer guard ring, geometry at diagonal
+corners, runs side by side, and 40 single-defect mutants of the library
+drawn at random. Each fault below was seen in a run and is fixed at its
+cause. Every case named is drawn by ``tests/cases/layouts.py`` and judged in
+``tests/test_decks.py``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 38 10 27 20
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - P1
+     - Two ring stripes that overlap at a corner only by d x d leave a
+       diagonal neck of d times 1.414. Necks of 0.297 um and 0.198 um
+       passed RING.width, which measured by projection.
+     - Miss
+     - RING.width measures in the Euclidean metric.
+     - ``ring_neck_0.297`` and ``ring_neck_0.198`` (flagged),
+       ``ring_neck_0.301`` (clean).
+   * - P2
+     - A channel diagonally off a convex ring corner, 1.506 um and 1.697 um
+       from the ring, passed RING.distance, because growing the ring by
+       sizing keeps square corners (up to 1.5 x 1.414 um passes).
+     - Miss
+     - The ring is grown by a disc, the hull of the grid points within
+       1.5 um, so the distance is Euclidean and exact on the grid.
+     - ``ring_corner_at`` (0.9, 1.2 um off the corner, exactly 1.5 um,
+       clean), ``ring_corner_past`` (0.903, 1.204 um, 1.505 um) and
+       ``ring_corner_1.697`` (flagged).
+   * - P3
+     - RING.distance measured channels only, while the kit's latch-up rules
+       (LU.a to LU.d1) measure from the diffusion. A drain could lie past
+       the limit while its channel lay within it.
+     - Miss
+     - Every point of each MOS's Activ is measured. Rule in the
+       Specification, section Rule decks.
+     - ``ring_corner_past``: its channel lies 1.35 um from the ring and its
+       drain corner 1.505 um.
+   * - P4
+     - A layout that holds a labelled cell twice (two instances, or a 1 x 3
+       array) exited 2 with "label 'sensitive:pair:n1' appears twice", and a
+       pair 0.995 um apart in that cell went unreported.
+     - Wrong result
+     - Labels are grouped by the placement of the cell that holds them, and
+       each finding names its placement. A label repeated within one cell
+       still exits 2.
+     - ``sens_two_instances`` (placed twice, once turned and mirrored,
+       clean), ``sens_array_inside`` (three findings, one for each
+       placement), ``sens_duplicate`` (exit 2 with its message).
+   * - P5
+     - A block of abutting cells inside a 0.3 um outer p+ guard ring gave
+       "ptap1 region of 27.414 um2 has 52.254 um2 of extracted tap" and
+       "ptap1 region of 24.840 um2 has 0.000 um2", although the kit's LVS
+       extracted every region. A device was credited by the centre of its
+       box, which for a ring lies in the box of a larger region inside it.
+     - False flag
+     - The kit's deck runs through a wrapper that saves its extraction
+       database. Each tap is credited to the drawn region that its tie
+       shapes overlap, and a region's unseen area is the part that no tap's
+       shapes cover.
+     - ``tap_block_in_guard_ring`` and ``tap_island_fills_ring`` (a 4 um2
+       island inside a ring of 3.48 um2), both clean.
+   * - P6
+     - Two checks of files with the same name, run side by side, swapped
+       verdicts, because both worked in ``build/check/<file stem>``.
+     - Wrong result
+     - Each run gets a folder of its own unless ``--work`` names one.
+     - ``test_concurrent_runs_of_same_named_files``.
+   * - P7
+     - A gap cut into a ring of a fill cell was flagged by no rule. Five of
+       the 40 random mutants (seed 20261220) were such gaps.
+     - Miss
+     - RING.closed also flags a ring region with tap Activ on two opposite
+       sides of a space wider than 0.2 um that is not a hole. Solid tap
+       regions and plain stripes with small steps are not flagged. A ring cut
+       into two straight bars is still not flagged by RING.closed, which
+       stands as a listed miss.
+     - ``ring_gap_fill_p``, ``ring_gap_fill_n``, ``ring_gap_fill_corner``
+       and ``ring_row_fill_gap`` (flagged); ``tap_fill_1_clean``,
+       ``tap_clean``, ``tap_stripes_clean`` and ``ring_row_clean`` (clean);
+       ``ring_gaps_fill_sides`` (listed miss, flagged only by TAP.net).
+   * - P8
+     - The Specification defined a closed ring both as an Activ polygon with
+       a hole and as p+ Activ with pSD around the channel. The two disagree
+       when other Activ merges with the ring.
+     - Ambiguous rule
+     - One definition: a ring is the tap-doped Activ, and a channel must lie
+       in a hole of it. Reason in the Specification, section Rule decks.
+     - ``ring_psd_gap`` (pSD cut across the inner stripe, Activ whole,
+       flagged) and ``ring_butted_source`` (clean).
+   * - P9
+     - A layout that used cells it did not define passed as clean.
+     - Wrong result
+     - Undefined cells exit 2 and are named.
+     - ``test_undefined_cell_fails``.
+   * - P10
+     - A hidden area of exactly 0.100 um2 was flagged, because the areas
+       were subtracted in floating point.
+     - False flag
+     - Areas are compared in database units.
+     - ``tap_hidden_0.100`` (clean), ``tap_hidden_0.105_part`` and
+       ``tap_hidden_0.105`` (flagged).
+   * - P11
+     - A run that exited 2 left an older ``--report`` file in place.
+     - Stale result
+     - The report is removed before the run.
+     - ``test_report_of_a_failed_run_is_removed``.
+
+Tests that did not check what they claimed were made to fail on the break
+that they missed: the command line now runs on missing, garbled and
+``nokit`` sources (``tests/test_sources.py``); byte-identical builds are
+compared over every cell from two processes started in different seconds
+(``tests/test_layout.py``); the Via1 landing size is derived from the kit's
+rule values; each bad sensitive label is held to its own message; a line of
+the kit's netlist that does not parse stops the tap deck; and each extracted
+netlist must hold the cell's devices, while the schematic test compares
+models, sizes and nets.

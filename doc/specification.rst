@@ -381,12 +381,17 @@ You run all three decks on each top cell of a layout with::
 The command writes a KLayout report database (``.lyrdb``) for the marker
 browser and prints one line for each cell and rule: pass, fail with the
 count, or not applicable with the reason (a fill cell has no device to
-judge). It exits 0 when the layout is clean, 1 on any violation and 2 when a
-deck cannot run. A missing or unreadable file, a cell that is not there, a
-``sensitive:`` label that is garbled, repeated or without its partner, and a
-deck that crashes each give a message and exit 2. The limits are kept once,
-in ``decks/limits.toml``. ``make decks`` runs the command on every library
-cell.
+judge). It prints a line as each deck starts and its time as it ends. It
+exits 0 when the layout is clean, 1 on any violation and 2 when a deck cannot
+run. A missing or unreadable file, a cell that is used but not defined, a
+cell that is not there, a ``sensitive:`` label that is garbled, repeated
+within one cell or without its partner, a line of the kit's netlist that does
+not parse, and a deck that crashes each give a message and exit 2. The report
+named by ``--report`` is removed before the run, so a report on disk always
+belongs to the last run. Each run works in a folder of its own under
+``build/check`` unless ``--work`` names one, so two runs side by side never
+share files. The limits are kept once, in ``decks/limits.toml``.
+``make decks`` runs the command on every library cell.
 
 Each deck also runs on its own from KLayout::
 
@@ -403,15 +408,18 @@ apart, so the kit's LVS deck starts only once for a whole library.
      - Flagged
      - Limit
    * - RING.closed
-     - An NMOS channel outside the hole of a p+ ring, or a PMOS channel
-       outside the hole of an n+ ring in NWell
-     - closed ring
+     - An NMOS channel outside the hole of a p+ ring, a PMOS channel
+       outside the hole of an n+ ring in NWell, or a ring region opened by
+       a gap, whether or not a device lies inside it
+     - closed ring; an opened ring leaves a space wider than 0.2 um
    * - RING.width
-     - Ring Activ narrower than the ring width
+     - Ring Activ narrower than the ring width, in the Euclidean metric, so
+       a neck across a corner counts
      - 0.30 um
    * - RING.distance
-     - A point of a MOS channel farther than the limit from the nearest
-       ring Activ of its kind
+     - A point of a MOS's Activ (source, drain or channel) farther than the
+       limit from the nearest ring Activ of its kind, in the Euclidean
+       metric
      - 1.5 um
    * - TAP.seen
      - Tap Activ that the kit's LVS deck does not extract as part of a
@@ -437,26 +445,57 @@ the layout rules (Act.d, 0.122 um2), so a hidden tap of legal size always
 shows. A tolerance relative to the whole tie net would let a block hide most
 of one ring.
 
-``rings.drc`` works on layers alone. A ring is closed when its Activ polygon
-has a hole, and a gap cut anywhere removes the hole, so each device inside is
-flagged.
+``rings.drc`` works on layers alone. A p+ ring is the Activ under pSD outside
+NWell, and an n+ ring the Activ in NWell outside pSD, in each case where no
+GatPoly crosses it. A channel is enclosed when it lies in a hole of such a
+region. Activ of the other doping that merges with a ring, such as a butted
+NMOS source, is not part of the ring, so it neither closes a ring nor opens
+one. Only the tap-doped Activ is extracted as a ``ptap1`` or ``ntap1`` and
+collects carriers, and a piece of n+ Activ in a p+ ring breaks the tap path
+although the Activ polygon still has a hole.
+
+A gap cut into a ring removes its hole, so each device inside is flagged.
+A ring with no device inside (a fill cell) is flagged as opened when its
+region has tap Activ on two opposite sides of a space wider than 0.2 um that
+is not a hole. A legal hole is at least Act.b (0.21 um) across, and the
+former hole of an opened ring is such a space, while a plain tie stripe has
+steps of a few tens of nanometres at most (0.03 um in the kit's cells) and a
+solid tap region has none. A ring cut in two places into two straight bars
+looks exactly like two plain stripes and is not flagged by this rule. In the
+library, the uncontacted inner bar of such a fill cell is then flagged by
+TAP.net instead.
+
+The width is measured in the Euclidean metric, corner to corner. The
+distance is measured from every point of a device's Activ, because the
+latch-up rules of the kit (LU.a to LU.d1) measure from the diffusion. The
+ring is grown by a disc of the limit's radius, drawn as the hull of the grid
+points within that radius, so that a point exactly at the limit passes and a
+point one grid step past it is flagged.
 
 ``taps.lvs`` runs the kit's LVS deck (``sg13g2.lvs``) from its place in the
 PDK in net-only mode and compares the extracted taps with the tap regions of
-the layout. It does not copy the kit's deck. The kit's deck gives each tap
-device a place (the centre of its box), and a device is credited to the
-smallest drawn tap region of its kind whose box holds that place and whose
-area is no less than the device's A less the tolerance. A ring's place lies
-in its hole, so a tap island in that hole does not take the ring's area. A tap drops out of the
-extracted netlist, while the kit's DRC stays silent, when its label is
-missing or on another layer, when EXTBlock, RES, PolyRes, Recog, TRANS or
-SalBlock covers it, or when the NWell lacks its ``well`` label. Each of these
-is a case of TAP.seen. A ``ptap1`` tied to VDD in Metal1 passes signoff's LVS
-and is a case of TAP.net.
+the layout. It does not copy the kit's deck. A two-line wrapper, written
+into the run folder, includes the deck by its path and saves its extraction
+database, which holds the shapes of every device terminal. The tap deck
+reads both the netlist and that database, and exits 2 when a line of the
+netlist does not parse or when the two list different taps. Each drawn tap
+region is then compared with the tie shapes of the taps extracted from it:
+the area of the region that no extracted tap covers must not exceed the
+tolerance. Areas are compared in database units, so a hidden area of exactly
+0.100 um2 passes. A device is credited to the drawn region that its shapes
+overlap, so a ring around a block or around a tap island takes only its own
+area. A tap drops out of the extracted netlist, while the kit's DRC stays
+silent, when its label is missing or on another layer, when EXTBlock, RES,
+PolyRes, Recog, TRANS or SalBlock covers it, or when the NWell lacks its
+``well`` label. Each of these is a case of TAP.seen. A ``ptap1`` tied to VDD
+in Metal1 passes signoff's LVS and is a case of TAP.net.
 
 ``sensitive.lvs`` extracts connectivity (Activ through Cont, Metal1, Via1 and
 Metal2), maps the ``sensitive:`` labels to nets and measures the spacing of
-the two nets' source and drain regions.
+the two nets' source and drain regions. Pairs belong to one placement of the
+cell that holds the labels, so a cell used many times, turned, mirrored or
+in an array, forms its pairs once for each placement, and each finding names
+the placement (``CELL@X,Y``, the origin of the placed cell in um).
 
 Each rule has a clean and a violating case in ``tests/cases/``, drawn by
 Python. A gap cut into a ring must be flagged, and so must a sensitive pair

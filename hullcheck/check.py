@@ -4,6 +4,8 @@ import os
 import shutil
 import subprocess
 import sys
+import tempfile
+import time
 from concurrent.futures import ThreadPoolExecutor
 from dataclasses import dataclass, field
 from pathlib import Path
@@ -38,7 +40,7 @@ class CellResult:
         values = []
         for note in self.notes.get("SENS.pairs", []):
             words = note.split()
-            if len(words) != 4:
+            if len(words) != 5:
                 raise CheckError(f"{self.name}: cannot read sensitive pair '{note}'")
             if words[3] == "far":
                 continue
@@ -68,6 +70,9 @@ def read_layout(path):
         raise CheckError(f"{path}: not a layout ({str(error).splitlines()[0]})") from None
     if layout.cells() == 0 or not list(layout.each_top_cell()):
         raise CheckError(f"{path}: the layout holds no cell")
+    undefined = sorted(cell.name for cell in layout.each_cell() if cell.is_ghost_cell())
+    if undefined:
+        raise CheckError(f"{path}: cells used but not defined: {', '.join(undefined)}")
     return layout
 
 
@@ -91,8 +96,10 @@ def contents(layout, cell):
 def not_applicable(held):
     reasons = {}
     if held["channels"] == 0:
-        for rule in ("RING.closed", "RING.distance", "TAP.well"):
+        for rule in ("RING.distance", "TAP.well"):
             reasons[rule] = "no device"
+        if held["taps"] == 0:
+            reasons["RING.closed"] = "no device or tap Activ"
     if held["taps"] == 0:
         for rule in ("RING.width", "TAP.seen", "TAP.net"):
             reasons[rule] = "no tap Activ"
@@ -112,7 +119,10 @@ def run_deck(deck, gds, top, report, work):
         command += ["-rd", f"work={work.resolve()}"]
     if shutil.which("klayout") is None:
         raise CheckError("klayout is not on PATH")
+    print(f"check: {deck} on {top} started", flush=True)
+    start = time.perf_counter()
     result = subprocess.run(command, capture_output=True, text=True, cwd=work)
+    print(f"check: {deck} on {top} ended in {time.perf_counter() - start:.1f} s (exit {result.returncode})", flush=True)
     (work / f"{deck}.out").write_text(result.stdout + result.stderr)
     if result.returncode != 0 or not Path(report).is_file():
         message = [line for line in (result.stdout + result.stderr).splitlines() if line.startswith("ERROR: In")]
@@ -131,14 +141,16 @@ def read_report(path, deck):
     known = set(RULES[deck]) | INFO
     found = {}
     for category in database.each_category():
-        if category.name() not in known:
+        rule = category.name().split(":")[0]
+        if rule not in known:
             raise CheckError(f"{path}: unknown category {category.name()}")
-        found.setdefault(category.name(), [])
+        found.setdefault(rule, [])
     for rule in RULES[deck]:
         if rule not in found:
             raise CheckError(f"{path}: the report has no {rule} section")
     for item in database.each_item():
-        name = database.category_by_id(item.category_id()).name()
+        category = database.category_by_id(item.category_id())
+        name = category.name().split(":")[0]
         texts, box = [], db.DBox()
         for value in item.each_value():
             if value.is_string():
@@ -151,7 +163,7 @@ def read_report(path, deck):
                 box += value.edge_pair().bbox()
             elif value.is_edge():
                 box += value.edge().bbox()
-        found[name].append((" ".join(texts), box))
+        found[name].append((" ".join(texts) or category.description, box))
     return found
 
 
@@ -185,6 +197,8 @@ def owner(places, box):
 
 def check(gds, cells=None, work=None, report=None, jobs=None):
     """Run the three decks; return {cell: CellResult}. Raises CheckError when a deck cannot run."""
+    if report:
+        Path(report).unlink(missing_ok=True)
     layout = read_layout(gds)
     names = [layout.cell(index).name for index in layout.each_top_cell()]
     if cells:
@@ -194,8 +208,15 @@ def check(gds, cells=None, work=None, report=None, jobs=None):
         names = list(cells)
     if SCAN_TOP in names:
         raise CheckError(f"{gds}: a cell named {SCAN_TOP} clashes with the scan")
-    work = Path(work or Path("build") / "check" / Path(gds).stem)
-    work.mkdir(parents=True, exist_ok=True)
+    # a run folder of its own unless one is named, so that runs side by side never share files
+    if work:
+        work = Path(work)
+        work.mkdir(parents=True, exist_ok=True)
+    else:
+        base = Path("build") / "check"
+        base.mkdir(parents=True, exist_ok=True)
+        work = Path(tempfile.mkdtemp(prefix=f"{Path(gds).stem}-", dir=base))
+    print(f"check: {gds} in {work}", flush=True)
     results = {name: CellResult(name) for name in names}
     for name in names:
         results[name].not_applicable = not_applicable(contents(layout, layout.cell(name)))

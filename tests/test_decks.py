@@ -1,4 +1,6 @@
 # Ring, tap and sensitive decks on their cases
+import os
+import re
 import subprocess
 import sys
 
@@ -9,7 +11,9 @@ from hullcheck import check
 from tests.cases import layouts
 
 # Cases whose hits differ from what they were drawn to give; each stays in and is listed
-KNOWN_MISSES = {}
+KNOWN_MISSES = {
+    "ring_gaps_fill_sides": "RING.closed cannot tell a ring cut into two straight bars from two plain tie stripes",
+}
 
 
 @pytest.fixture(scope="module")
@@ -37,7 +41,8 @@ def test_case_hits(case_results, case):
 def test_rules_not_applicable_in_fill(root, tmp_path):
     results = check.check(root / "build" / "gds" / "library.gds", cells=["hc_fill_1"], work=tmp_path)
     result = results["hc_fill_1"]
-    assert result.verdict("RING.closed") == "n/a (no device)"
+    assert result.verdict("RING.closed") == "pass"
+    assert result.verdict("RING.distance") == "n/a (no device)"
     assert result.verdict("SENS.spacing") == "n/a (no sensitive label)"
     assert result.verdict("RING.width") == "pass"
 
@@ -51,11 +56,11 @@ def test_smallest_spacing_in_both_orders(case_results):
 
 
 def test_smallest_spacing_reads_notes():
-    result = check.CellResult("probe", notes={"SENS.pairs": ["a n1 n2 1.200", "b n1 n2 1.100"]})
+    result = check.CellResult("probe", notes={"SENS.pairs": ["a n1 n2 1.200 probe@0,0", "b n1 n2 1.100 probe@0,0"]})
     assert result.smallest_spacing() == pytest.approx(1.1)
     result.notes["SENS.pairs"].reverse()
     assert result.smallest_spacing() == pytest.approx(1.1)
-    result.notes["SENS.pairs"].append("c n1 n2 near")
+    result.notes["SENS.pairs"].append("c n1 n2 near probe@0,0")
     with pytest.raises(check.CheckError):
         result.smallest_spacing()
 
@@ -65,13 +70,77 @@ def run_command(*arguments):
                           capture_output=True, text=True)
 
 
+BROKEN_MESSAGES = {
+    "sens_duplicate": "label 'sensitive:pair:n1' appears twice in sens_duplicate",
+    "sens_single": "group pair in sens_single@0.000,0.000 has one labelled net (n1); a pair needs two",
+    "sens_garbled": "label 'sensitive:pair' is not sensitive:GROUP:NET",
+}
+
+
 @pytest.mark.parametrize("case", layouts.BROKEN, ids=[case.name for case in layouts.BROKEN])
 def test_broken_labels_cannot_be_judged(tmp_path, case):
     gds = layouts.build(tmp_path / f"{case.name}.gds", [case])
     result = run_command(gds, "--work", tmp_path / "run")
     print(result.stdout, result.stderr)
     assert result.returncode == 2
-    assert "sensitive.lvs" in result.stderr
+    assert f"error: sensitive.lvs on {case.name}: {BROKEN_MESSAGES[case.name]}" in result.stderr
+
+
+def test_repeated_cell_reports_each_instance(case_results):
+    hits = case_results["sens_array_inside"].hits["SENS.spacing"]
+    places = sorted(text.split(" in ")[-1] for text, _ in hits)
+    print(places)
+    assert places == ["sens_array_inside_pair@0.000,0.000", "sens_array_inside_pair@3.840,0.000",
+                      "sens_array_inside_pair@7.680,0.000"]
+    notes = case_results["sens_two_instances"].notes["SENS.pairs"]
+    print(notes)
+    assert len(notes) == 2
+
+
+def test_undefined_cell_fails(tmp_path):
+    layout = db.Layout()
+    top = layout.create_cell("probe")
+    missing = layout.create_cell("hc_absent_1")
+    top.insert(db.CellInstArray(missing.cell_index(), db.Trans()))
+    missing.ghost_cell = True
+    layout.write(str(tmp_path / "probe.gds"))
+    result = run_command(tmp_path / "probe.gds", "--work", tmp_path / "run")
+    print(result.stdout, result.stderr)
+    assert result.returncode == 2 and "cells used but not defined: hc_absent_1" in result.stderr
+
+
+def test_report_of_a_failed_run_is_removed(tmp_path):
+    report = tmp_path / "old.lyrdb"
+    report.write_text("<report-database/>")
+    result = run_command(tmp_path / "none.gds", "--report", report)
+    assert result.returncode == 2
+    assert not report.exists()
+
+
+def test_progress_is_printed(root, tmp_path):
+    result = run_command(root / "build" / "gds" / "library.gds", "--cell", "hc_fill_1", "--work", tmp_path)
+    print(result.stdout)
+    assert result.returncode == 0
+    for deck in ("rings.drc", "taps.lvs"):
+        assert f"check: {deck} on hullcheck_scan started" in result.stdout
+        assert re.search(rf"check: {deck} on hullcheck_scan ended in [0-9.]+ s \(exit 0\)", result.stdout)
+
+
+def test_concurrent_runs_of_same_named_files(tmp_path):
+    clean, broken = tmp_path / "clean", tmp_path / "broken"
+    for folder, case in ((clean, "ring_clean"), (broken, "ring_gap_p")):
+        folder.mkdir()
+        chosen = [item for item in layouts.CASES if item.name == case]
+        layouts.build(folder / "cell.gds", chosen)
+    print("running two checks of cell.gds side by side")
+    runs = [subprocess.Popen([sys.executable, "-m", "hullcheck", "check", str(folder / "cell.gds")], cwd=tmp_path,
+                             stdout=subprocess.PIPE, stderr=subprocess.PIPE, text=True,
+                             env={**os.environ, "PYTHONPATH": str(layouts.ROOT)})
+            for folder in (clean, broken)]
+    outcomes = [(run.wait(), run.stdout.read()) for run in runs]
+    print(outcomes)
+    assert outcomes[0][0] == 0 and "ring_clean RING.closed pass" in outcomes[0][1]
+    assert outcomes[1][0] == 1 and "ring_gap_p RING.closed fail" in outcomes[1][1]
 
 
 def test_missing_file(tmp_path):
@@ -151,8 +220,10 @@ def test_report_without_a_rule_fails(tmp_path):
 
 
 @pytest.mark.parametrize("stand_in,message", [
-    ("garbled.lvs", "device without its place comment"),
-    ("no_place.lvs", "device without its place comment"),
+    ("garbled.lvs", "cannot read line 'R$1 VSS'"),
+    ("garbled_placed.lvs", "cannot read line 'R$1 VSS ptap1 A=2.364p P=15.76u'"),
+    ("unknown_device.lvs", "cannot read line 'Z$1 VSS VDD zz'"),
+    ("netlist_only.lvs", "the kit's netlist and its extraction database list different taps"),
     ("silent.lvs", "the kit's LVS deck failed"),
 ])
 def test_tap_deck_refuses_a_bad_kit_run(root, tmp_path, stand_in, message):

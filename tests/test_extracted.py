@@ -1,7 +1,9 @@
-# Extracted netlists: MOS bodies on the supplies
+# Extracted netlists: MOS count and bodies on the supplies
+from collections import Counter
+
 import pytest
 
-from hullcheck import netlist
+from hullcheck import netlist, sources
 
 
 def test_every_extracted_body_on_a_supply(root, cells):
@@ -12,6 +14,24 @@ def test_every_extracted_body_on_a_supply(root, cells):
         errors = netlist.body_errors(path)
         print(f"{name}: {len(netlist.mos_devices(path))} MOS, {errors or 'bodies on VDD and VSS'}")
         assert errors == []
+
+
+def test_every_extracted_cell_has_its_devices(root, cells):
+    folder = root / "build" / "extracted"
+    for name, cell in sorted(cells.items()):
+        path = folder / f"{name}.spice"
+        assert path.is_file(), f"{path} missing: run signoff extract first"
+        devices = netlist.mos_devices(path)
+
+        # The source holds one finger a device, because a wider device is refused on loading.
+        expected = Counter(sources.DEVICE_TYPES[device.type] for device in cell.devices)
+        found = Counter(model for *_, model in devices)
+        print(f"{name}: {len(devices)} MOS extracted, {len(cell.devices)} in the source, "
+              f"{dict(found) or 'none'}")
+        assert len(devices) == len(cell.devices), name
+        assert found == expected, name
+        if cell.devices:
+            assert len(devices) > 0, name
 
 
 def test_body_elsewhere_fails(root):

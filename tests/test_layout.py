@@ -1,10 +1,17 @@
 # Generated layout against the row rules
-import hashlib
+import json
+import os
+import subprocess
+import sys
+import time
+from pathlib import Path
 
 import klayout.db as db
 
 from hullcheck.layout import draw, rules
 from hullcheck.row import ROW
+
+KIT_RULES = "ihp-sg13g2/libs.tech/klayout/tech/drc/rule_decks/sg13g2_tech_default.json"
 
 
 def test_every_cell_passes_self_checks(cells, generated):
@@ -56,13 +63,36 @@ def test_pins_have_two_landing_points(cells, generated):
             assert len(points) >= 2
 
 
+def kit_rules():
+    assert os.environ.get("PDK_ROOT"), "PDK_ROOT is not set"
+    path = Path(os.environ["PDK_ROOT"]) / KIT_RULES
+    assert path.is_file(), f"{path} missing"
+    return json.loads(path.read_text())["drc_rules"]
+
+
 def test_landing_point_limits():
+    kit = kit_rules()
+    for key in ("V1_a", "V1_c1", "grid"):
+        assert key in kit, f"kit rules hold no {key}"
+
+    # The router picks the direction of the Metal1 end cap, so a landing needs it on every side.
+    landing = kit["V1_a"] + 2 * kit["V1_c1"]
+    step = kit["grid"]
+    print(f"landing {landing:.3f} um from V1.a {kit['V1_a']} um and V1.c1 {kit['V1_c1']} um, "
+          f"rules.LANDING {rules.LANDING:.3f} um")
+
+    # a square of the landing size holds one point
     x, y = ROW.m2_track(1), ROW.m1_track(4)
-    half = rules.LANDING / 2
+    half = landing / 2
     exact = (x - half, y - half, x + half, y + half)
     assert rules.landing_points(exact, 4) == [(x, y)]
-    short = (x - half + 0.005, y - half, x + half, y + half)
-    assert rules.landing_points(short, 4) == []
+
+    # one grid step short on any side holds none
+    for side in range(4):
+        short = list(exact)
+        short[side] += step if side < 2 else -step
+        print(f"short by {step} um on side {side}: {rules.landing_points(tuple(short), 4)}")
+        assert rules.landing_points(tuple(short), 4) == [], side
 
 
 def test_missing_landing_is_reported():
@@ -78,14 +108,25 @@ def test_missing_landing_is_reported():
                       "pin B has no labelled Metal1 pin shape"]
 
 
-def test_two_runs_give_identical_gds(cells, tmp_path):
-    digests = []
-    for run in range(2):
-        path = tmp_path / f"run{run}.gds"
-        layout, _ = draw.generate(cells["hc_inv_1"])
-        draw.write_gds(layout, path)
-        digests.append(hashlib.sha256(path.read_bytes()).hexdigest())
-    assert digests[0] == digests[1]
+def test_two_runs_give_identical_gds(root, cells, tmp_path):
+    folders = [tmp_path / "run1", tmp_path / "run2"]
+    for number, folder in enumerate(folders):
+        # Start the second run in a later second than the first ended, so that a GDS time stamp shows.
+        if number:
+            time.sleep(1.1)
+        command = [sys.executable, "-m", "hullcheck", "cells", "--out", str(folder)]
+        result = subprocess.run(command, cwd=root, capture_output=True, text=True, timeout=600)
+        print(f"run {number + 1} into {folder}: exit {result.returncode} at {time.strftime('%T')}")
+        assert result.returncode == 0, result.stdout + result.stderr
+
+    # compare the file sets, then every file
+    names = [sorted(path.name for path in (folder / "gds").glob("*.gds")) for folder in folders]
+    assert names[0] == names[1]
+    assert set(names[0]) == {f"{name}.gds" for name in cells} | {"library.gds"}
+    for name in names[0]:
+        first, second = ((folder / "gds" / name).read_bytes() for folder in folders)
+        print(f"{name}: {len(first)} and {len(second)} bytes, {'same' if first == second else 'different'}")
+        assert first == second, name
 
 
 def test_rings_are_tap_devices(cells, generated):

@@ -1,7 +1,12 @@
 # Cell sources and schematics
+import shutil
+import subprocess
+import sys
+
 import pytest
 
 from hullcheck import sources
+from hullcheck.row import ROW
 from hullcheck.sources import SourceError
 
 CASES = "tests/cases/sources"
@@ -12,29 +17,73 @@ def test_all_sources_load(cells):
     assert {"hc_inv_1", "hc_tap_1", "hc_fill_1", "hc_fill_2", "hc_fill_4"} <= set(cells)
 
 
-@pytest.mark.parametrize("name,message", [
+BAD_SOURCES = [
     ("hc_missing_1", "no such cell source"),
     ("hc_garbled_1", "not a readable TOML file"),
     ("hc_nokit_1", "kit 'nokit' is not ihp-sg13g2"),
     ("hc_noports_1", "missing key 'ports'"),
     ("hc_wide_1", "width 0.955 um outside"),
-])
+]
+
+
+@pytest.mark.parametrize("name,message", BAD_SOURCES)
 def test_bad_source_fails(root, name, message):
     with pytest.raises(SourceError, match=message):
         sources.load(root / CASES / f"{name}.toml")
 
 
+@pytest.mark.parametrize("name,message", [("hc_missing_1", "no source for")] + BAD_SOURCES[1:])
+def test_bad_source_exits_2(root, tmp_path, name, message):
+    # Copy the one case into a folder of its own, because the command loads every source of a
+    # folder. The missing name is asked of a folder that holds hc_fill_1 alone.
+    folder = tmp_path / "cells"
+    folder.mkdir()
+    case = root / CASES / f"{name}.toml"
+    shutil.copy(case if case.exists() else root / "cells" / "hc_fill_1.toml", folder)
+
+    # run the command line on it
+    command = [sys.executable, "-m", "hullcheck", "cells", "--cells", str(folder), "--cell", name,
+               "--out", str(tmp_path / "build")]
+    result = subprocess.run(command, cwd=root, capture_output=True, text=True, timeout=120)
+    print(f"{name}: exit {result.returncode}, {result.stderr.strip()}")
+    assert result.returncode == 2, result.stdout + result.stderr
+    assert result.stderr.startswith("error: ") and message in result.stderr, result.stderr
+    assert name in result.stderr, result.stderr
+    assert "Traceback" not in result.stderr
+    assert not list((tmp_path / "build").rglob("*.gds"))
+
+
 def test_schematic_matches_source(root, cells):
     for name, cell in cells.items():
         ports, elements = sources.read_schematic(root / "cells" / f"{name}.spice")
+        print(f"{name}: ports {' '.join(ports)}")
         assert ports == cell.ports, name
-        mos = [element for element in elements if element[0][0] in "Mm"]
-        assert len(mos) == len(cell.devices), name
-        for element, positional, params in mos:
-            model = positional[4]
-            body = positional[3]
+
+        # describe each schematic MOS, drain and source in either order
+        found = []
+        for element, positional, params in elements:
+            if element[0] not in "Mm":
+                continue
             assert element[0] == "M", f"{name}: {element} must start with M"
-            assert body == ("sub!" if model == "sg13_lv_nmos" else "nw"), f"{name}: {element} body {body}"
+            assert len(positional) == 5, f"{name}: {element} has nodes {positional}"
+            assert "w" in params and "l" in params, f"{name}: {element} has no W or L"
+            drain, gate, source, body, model = positional
+            found.append((model, round(params["w"] * 1e6, 4), round(params["l"] * 1e6, 4),
+                          gate, tuple(sorted((drain, source))), body,
+                          params.get("ng", 1), params.get("m", 1)))
+
+        # describe each source device as the schematic must draw it
+        expected = []
+        for device in cell.devices:
+            expected.append((sources.DEVICE_TYPES[device.type], round(device.width, 4),
+                             round(ROW.gate_length, 4), device.gate,
+                             tuple(sorted((device.drain, device.source))),
+                             "sub!" if device.type == "nmos" else "nw", 1, 1))
+
+        for line in sorted(found):
+            print(f"{name}: {line[0]} W {line[1]} um L {line[2]} um G {line[3]} "
+                  f"D/S {'/'.join(line[4])} B {line[5]} ng {line[6]:g} m {line[7]:g}")
+        assert sorted(found) == sorted(expected), name
 
 
 def test_schematic_taps_follow_row_formula(root, cells):

@@ -98,6 +98,17 @@ class Editor:
     def p_ring(self):
         return self.region("Activ") & self.region("pSD") & db.Region(box(-1, -1, 100, ROW.nwell_bottom))
 
+    def child(self, suffix, base=None):
+        return Editor(self.layout, f"{self.cell.name}_{suffix}", base)
+
+    def place(self, child, x, y, rotation=0, mirror=False, columns=1, pitch=0.0):
+        trans = db.DCplxTrans(1.0, rotation, mirror, x, y)
+        if columns == 1:
+            self.cell.insert(db.DCellInstArray(child.cell.cell_index(), trans))
+        else:
+            self.cell.insert(db.DCellInstArray(child.cell.cell_index(), trans, db.DVector(pitch, 0),
+                                               db.DVector(0, 0), columns, 1))
+
 
 INVERTER_WIDTH = 1.92
 
@@ -129,21 +140,110 @@ def no_n_ring(editor):
     editor.set_region("Cont", editor.region("Cont") - n_ring.sized(um(0.1)))
 
 
+def ptap_region(editor, region, x, y):
+    """Tap Activ as a ptap1: pSD, Substrate marker, sub! label and a contact on VSS at (x, y)."""
+    editor.add_region("Activ", region)
+    editor.add_region("pSD", region.sized(um(0.03)))
+    editor.add_region("Substrate", region.sized(um(0.03)))
+    editor.label("sub!", x, y)
+    editor.add("Cont", box(x - 0.08, y - 0.08, x + 0.08, y + 0.08))
+    editor.add("Metal1", box(x - 0.2, y - 0.13, x + 0.2, y + 0.13))
+    editor.canvas.text("Metal1.text", "VSS", x, y)
+
+
+def ringed_nmos(ring, activ, gate, tie):
+    """One NMOS (its Activ and gate boxes) inside a p+ ring region tied at tie."""
+    def drawing(editor):
+        ptap_region(editor, ring, *tie)
+        editor.add("Activ", activ)
+        editor.add("GatPoly", gate)
+    return drawing
+
+
 def tall_ring(hole_width):
     """A p+ ring 6 um tall around one NMOS whose channel is centred across the hole."""
+    ring = db.Region(box(-0.3, -0.3, hole_width + 0.3, 6.3)) - db.Region(box(0, 0, hole_width, 6.0))
+    gate = hole_width / 2
+    return ringed_nmos(ring, box(gate - 0.405, 2.0, gate + 0.405, 4.0),
+                       box(gate - 0.065, 1.82, gate + 0.065, 4.18), (hole_width / 2, -0.15))
+
+
+def ring_corner(far_x, far_y):
+    """An NMOS in an L-shaped hole, its drain corner (far_x, far_y) um off the convex ring corner at the origin."""
+    hole = db.Region(box(-2.2, -2.2, 3.2, 3.7)) - db.Region(box(-2.2, -2.2, 0, 0))
+    ring = db.Region(box(-2.5, -2.5, 3.5, 4.0)) - hole
+    return ringed_nmos(ring, box(0.2, 0.3, far_x, far_y), box(0.485, 0.12, 0.615, far_y + 0.18), (0.5, -2.35))
+
+
+def corner_neck(overlap):
+    """A p+ ring whose right stripe meets the bottom stripe only in an overlap x overlap square."""
+    right = 3.0 - overlap
+    ring = db.Region(box(0, 0, 3.0, 0.3)) + db.Region(box(0, 0, 0.3, 3.0))
+    ring += db.Region(box(right, 0.3 - overlap, right + 0.3, 3.0)) + db.Region(box(0, 2.7, right + 0.3, 3.0))
+    return ringed_nmos(ring.merged(), box(1.0, 1.1, 1.8, 1.9), box(1.335, 0.92, 1.465, 2.08), (1.5, 0.15))
+
+
+def island_fills_ring(editor):
+    """A 2 x 2 um ptap1 island in a 2.6 um ring hole: the island has more tap area than the ring."""
+    ptap_region(editor, db.Region(box(-0.3, -0.3, 2.9, 2.9)) - db.Region(box(0, 0, 2.6, 2.6)), 1.3, -0.15)
+    ptap_region(editor, db.Region(box(0.3, 0.3, 2.3, 2.3)), 1.3, 1.3)
+
+
+def block_in_guard_ring(editor):
+    """Three abutted inverters inside an outer p+ guard ring with its marker, label and VSS contact."""
+    inverter = editor.child("inv", "hc_inv_1")
+    for index in range(3):
+        editor.place(inverter, index * INVERTER_WIDTH, 0)
+    hole = box(-1.5, -1.5, 3 * INVERTER_WIDTH + 1.5, ROW.height + 1.5)
+    ptap_region(editor, db.Region(hole).sized(um(0.3)) - db.Region(hole), 2.88, -1.65)
+
+
+def row_of_cells(gap):
+    """hc_inv_1, hc_fill_2 and hc_inv_1 abutted as instances; gap cuts the fill cell's inner p+ stripe."""
     def drawing(editor):
-        ring = db.Region(box(-0.3, -0.3, hole_width + 0.3, 6.3)) - db.Region(box(0, 0, hole_width, 6.0))
-        editor.add_region("Activ", ring)
-        editor.add_region("pSD", ring.sized(um(0.03)))
-        editor.add_region("Substrate", ring.sized(um(0.03)))
-        editor.label("sub!", hole_width / 2, -0.15)
-        editor.add("Cont", box(hole_width / 2 - 0.08, -0.23, hole_width / 2 + 0.08, -0.07))
-        editor.add("Metal1", box(hole_width / 2 - 0.2, -0.28, hole_width / 2 + 0.2, -0.02))
-        editor.canvas.text("Metal1.text", "VSS", hole_width / 2, -0.15)
-        gate = hole_width / 2
-        editor.add("Activ", box(gate - 0.405, 2.0, gate + 0.405, 4.0))
-        editor.add("GatPoly", box(gate - 0.065, 1.82, gate + 0.065, 4.18))
+        inverter = editor.child("inv", "hc_inv_1")
+        fill = editor.child("fill", 2)
+        if gap:
+            fill.cut("Activ", box(0.3, ROW.p_ring_inner[0] - 0.01, 0.6, ROW.p_ring_inner[1] + 0.01))
+        editor.place(inverter, 0, 0)
+        editor.place(fill, INVERTER_WIDTH, 0)
+        editor.place(inverter, INVERTER_WIDTH + 0.96, 0)
     return drawing
+
+
+def stripes_with_notches(editor):
+    """Plain p+ and n+ tie stripes with 0.03 um steps, as the kit's cells draw them."""
+    stripe = db.Region(box(0, -0.15, 4.0, 0.15)) + db.Region(box(1.0, 0.15, 1.3, 0.18)) + db.Region(box(2.6, 0.15, 2.9, 0.18))
+    ptap_region(editor, stripe.merged(), 2.0, 0.0)
+    n_stripe = db.Region(box(0, 3.63, 4.0, 3.93)) + db.Region(box(1.0, 3.6, 1.3, 3.63)) + db.Region(box(2.6, 3.6, 2.9, 3.63))
+    editor.add_region("Activ", n_stripe.merged())
+    editor.add("NWell", box(-0.3, 2.8, 4.3, 4.3))
+    editor.label("well", 2.0, 3.78)
+    editor.add("Cont", box(1.92, 3.70, 2.08, 3.86))
+    editor.add("Metal1", box(1.8, 3.65, 2.2, 3.91))
+    editor.canvas.text("Metal1.text", "VDD", 2.0, 3.78)
+
+
+def cut_boxes(*boxes):
+    """Cut each box out of a generated cell's Activ."""
+    def drawing(editor):
+        editor.cut("Activ", *[box(*item) for item in boxes])
+    return drawing
+
+
+def cut_psd(*boxes):
+    """Cut each box out of a generated cell's pSD, leaving its Activ."""
+    def drawing(editor):
+        editor.cut("pSD", *[box(*item) for item in boxes])
+    return drawing
+
+
+def butted_source(editor):
+    """The VSS source of the hc_inv_1 NMOS drawn down into the bottom p+ stripe, n+ up to the pSD edge."""
+    nmos = editor.region("Activ") & db.Region(box(0.2, ROW.nmos_band[0] - 0.01, 1.72, ROW.nmos_band[1] + 0.01))
+    ground = editor.region("Metal1").interacting(db.Region(box(-1, -1, 3, 0)))
+    source = (editor.region("Cont") & nmos & ground).bbox()
+    editor.add("Activ", db.Box(source.left - um(0.07), um(0.10), source.right + um(0.07), nmos.bbox().bottom + 1))
 
 
 def island_in_ring(editor):
@@ -171,10 +271,11 @@ def cover_p_ring(layer, part):
     return drawing
 
 
-def hide_piece(side):
-    """EXTBlock over a piece of the inner p+ stripe, side um long."""
+def hide_piece(side, depth=None):
+    """EXTBlock over a piece of the inner p+ stripe, side um long and depth um of its width (all of it by default)."""
     def drawing(editor):
-        editor.add(HIDERS["EXTBlock"], box(0.8, ROW.p_ring_inner[0] - 0.05, 0.8 + side, ROW.p_ring_inner[1] + 0.05))
+        top = ROW.p_ring_inner[1] + 0.05 if depth is None else ROW.p_ring_inner[0] + depth
+        editor.add(HIDERS["EXTBlock"], box(0.8, ROW.p_ring_inner[0] - 0.05, 0.8 + side, top))
     return drawing
 
 
@@ -228,6 +329,18 @@ def pair(spacing, first="sensitive:pair:n1", second="sensitive:pair:n2", start=0
     return (start, spacing, first, second)
 
 
+def placed_pairs(spacing, places=None, columns=1):
+    """A cell with one sensitive pair, placed at each (x, y, rotation, mirror) or as a row of columns."""
+    def drawing(editor):
+        child = editor.child("pair", 8)
+        sensitive_pairs(pair(spacing))(child)
+        if columns > 1:
+            editor.place(child, 0, 0, columns=columns, pitch=ROW.width(8))
+        for x, y, rotation, mirror in places or []:
+            editor.place(child, x, y, rotation, mirror)
+    return drawing
+
+
 CASES = [
     Case("ring_clean", set(), "hc_inv_1 as generated", ("hc_inv_1", unchanged)),
     Case("ring_gap_p", {"RING.closed"}, "a gap cut into the inner p+ stripe", ("hc_inv_1", gap_in_inner_p_stripe)),
@@ -267,6 +380,47 @@ CASES = [
     Case("sens_two_pairs_swapped", set(), "pairs a (1.2 um) and b (1.1 um) in one cell",
          (16, sensitive_pairs(pair(1.2, "sensitive:a:n1", "sensitive:a:n2"),
                               pair(1.1, "sensitive:b:n1", "sensitive:b:n2", start=4.0)))),
+    Case("ring_neck_0.297", {"RING.width"}, "stripes that meet only in a 0.21 um square, a 0.297 um neck",
+         (None, corner_neck(0.21))),
+    Case("ring_neck_0.198", {"RING.width"}, "stripes that meet only in a 0.14 um square, a 0.198 um neck",
+         (None, corner_neck(0.14))),
+    Case("ring_neck_0.301", set(), "stripes that meet in a 0.213 um square, a 0.301 um neck",
+         (None, corner_neck(0.213))),
+    Case("ring_corner_at", set(), "drain corner exactly 1.5 um (0.9, 1.2) off a convex ring corner",
+         (None, ring_corner(0.9, 1.2))),
+    Case("ring_corner_past", {"RING.distance"}, "drain corner 1.505 um (0.903, 1.204) off a convex ring corner",
+         (None, ring_corner(0.903, 1.204))),
+    Case("ring_corner_1.697", {"RING.distance"}, "drain corner 1.697 um (1.2, 1.2) off a convex ring corner",
+         (None, ring_corner(1.2, 1.2))),
+    Case("ring_psd_gap", {"RING.closed"}, "pSD cut across the inner p+ stripe, its Activ left whole",
+         ("hc_inv_1", cut_psd((0.7, ROW.p_ring_inner[0] - 0.05, 1.2, ROW.p_ring_inner[1] + 0.05)))),
+    Case("ring_butted_source", set(), "NMOS Activ merged into the bottom p+ stripe", ("hc_inv_1", butted_source)),
+    Case("ring_gap_fill_p", {"RING.closed"}, "a gap cut into the inner p+ stripe of hc_fill_4",
+         (4, cut_boxes((0.7, ROW.p_ring_inner[0] - 0.01, 1.2, ROW.p_ring_inner[1] + 0.01)))),
+    Case("ring_gap_fill_n", {"RING.closed"}, "a gap cut into the inner n+ stripe of hc_fill_2",
+         (2, cut_boxes((0.3, ROW.n_ring_inner[0] - 0.01, 0.6, ROW.n_ring_inner[1] + 0.01)))),
+    Case("ring_gap_fill_corner", {"RING.closed"}, "the upper right corner of the p+ ring of hc_fill_4 cut away",
+         (4, cut_boxes((1.6, ROW.p_ring_inner[0] - 0.4, 2.2, ROW.p_ring_inner[1] + 0.01)))),
+    Case("ring_gaps_fill_sides", {"RING.closed", "TAP.net"},
+         "both edge segments of the p+ ring of hc_fill_4 cut, two bars left, the inner one with no contact",
+         (4, cut_boxes((-0.2, 0.3, 0.2, 1.7), (1.72, 0.3, 2.12, 1.7)))),
+    Case("ring_row_clean", set(), "hc_inv_1, hc_fill_2 and hc_inv_1 abutted as instances", (None, row_of_cells(False))),
+    Case("ring_row_fill_gap", {"RING.closed"}, "the same row with a gap cut into the fill cell's inner p+ stripe",
+         (None, row_of_cells(True))),
+    Case("tap_fill_1_clean", set(), "hc_fill_1 as generated, solid tap regions", (1, unchanged)),
+    Case("tap_stripes_clean", set(), "plain tie stripes with 0.03 um steps and no ring", (None, stripes_with_notches)),
+    Case("tap_island_fills_ring", set(), "a 2 x 2 um ptap1 island with more area than the ring around it",
+         (None, island_fills_ring)),
+    Case("tap_block_in_guard_ring", set(), "three abutted inverters inside an outer p+ guard ring",
+         (None, block_in_guard_ring)),
+    Case("tap_hidden_0.100", set(), "EXTBlock over exactly 0.100 um2 (0.40 x 0.25 um) of the p+ ring",
+         ("hc_inv_1", hide_piece(0.40, 0.25))),
+    Case("tap_hidden_0.105_part", {"TAP.seen"}, "EXTBlock over 0.105 um2 (0.42 x 0.25 um) of the p+ ring",
+         ("hc_inv_1", hide_piece(0.42, 0.25))),
+    Case("sens_two_instances", set(), "a cell with a pair at 1.0 um placed twice, once turned and mirrored",
+         (None, placed_pairs(1.0, [(0, 0, 0, False), (10.0, 10.0, 90, True)]))),
+    Case("sens_array_inside", {"SENS.spacing"}, "a cell with a pair at 0.995 um placed as a 1 x 3 array",
+         (None, placed_pairs(0.995, columns=3))),
 ]
 for hider in HIDERS:
     CASES.append(Case(f"tap_{hider.lower()}_full", {"TAP.seen", "TAP.well"}, f"{hider} over the whole p+ ring",

@@ -6,7 +6,7 @@ The decks are proved on a small library of the project's own, drawn on a 5.46 um
 
 ## Set-up
 
-You need the tools of an IHP SG13G2 open-source flow on `PATH` (KLayout, Magic, Netgen, ngspice and OpenROAD), the kit under `$PDK_ROOT/ihp-sg13g2`, and `signoff`, the sign-off command that judges what the project builds. Python packages are pinned in `requirements.txt`; `.ci/run` shows the whole installation.
+You need the tools of an IHP SG13G2 open-source flow on `PATH` (KLayout, Magic, Netgen, ngspice and OpenROAD), the kit under `$PDK_ROOT/ihp-sg13g2`, and `signoff`, the sign-off command that judges what the project builds. Python packages are pinned in `requirements.txt`; `.ci/run` shows the whole installation. The first `make` creates the Python environment in `.venv` from `requirements.txt`, and makes it again whenever that file is newer. If you give another interpreter with `make PYTHON=...`, it is used as it is and `.venv` is left alone.
 
 ```
 make        # build every cell (GDS, LEF, Verilog), compare each with its schematic in the kit's LVS deck, run the decks
@@ -35,7 +35,7 @@ The areas are the `area_um2` figures of the signoff run inside the clean-clone C
 
 ## The decks
 
-`python -m hullcheck check LAYOUT.gds [--cell NAME] [--report FILE.lyrdb]` runs the three decks of `decks/` on each top cell of a layout and prints a line for each cell and rule. It exits 0 when the layout is clean, 1 on a violation and 2 when a deck cannot run. Open the report database in KLayout's marker browser to see where each finding lies.
+`python -m hullcheck check LAYOUT.gds [--cell NAME] [--report FILE.lyrdb] [--work FOLDER]` runs the three decks of `decks/` on each top cell of a layout and prints a line for each cell and rule, with a line as each deck starts and ends. It exits 0 when the layout is clean, 1 on a violation and 2 when a deck cannot run. Each run works in a new folder under `build/check` unless `--work` names one. Open the report database in KLayout's marker browser to see where each finding lies.
 
 | deck | rules |
 |---|---|

@@ -18,10 +18,11 @@ all: cells verilog kit-lvs decks block
 	.venv/bin/pip install --disable-pip-version-check -q -r requirements.txt
 	touch $@
 
+# ONLY=NAME rebuilds one cell and the library file, as each fault does
 cells: $(ENVIRONMENT)
 	@echo "make: $@ at $$(date +%T)"
-	$(PYTHON) -m hullcheck cells --out $(BUILD)
-	$(PYTHON) -m hullcheck lef --gds $(BUILD)/gds --out $(BUILD)/lef
+	$(PYTHON) -m hullcheck cells --out $(BUILD) $(if $(ONLY),--cell $(ONLY))
+	$(PYTHON) -m hullcheck lef --gds $(BUILD)/gds --out $(BUILD)/lef $(if $(ONLY),--cell $(ONLY))
 
 verilog: $(ENVIRONMENT)
 	@echo "make: $@ at $$(date +%T)"

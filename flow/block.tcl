@@ -26,8 +26,8 @@ need_file $tech_lef "technology LEF"
 need_file $netlist "netlist"
 need_file [file join $lef_folder hc_site.lef] "site LEF"
 set cell_lefs [lsort [glob -nocomplain -directory $lef_folder hc_*.lef]]
-foreach cell {hc_inv_1 hc_tap_1 hc_fill_1 hc_fill_2 hc_fill_4} {
-    need_file [file join $lef_folder $cell.lef] "cell LEF"
+foreach source [lsort [glob -nocomplain cells/hc_*.toml]] {
+    need_file [file join $lef_folder [file rootname [file tail $source]].lef] "cell LEF"
 }
 file mkdir $out
 

@@ -1,9 +1,11 @@
 // hullcheck test block: every row logic cell of the library
-module hc_block (a, y);
+module hc_block (a, y, z);
   input  [3:0] a;
   output [3:0] y;
+  output z;
 
   wire [3:0] s1, s2, s3, s4;
+  wire all_high;
 
   // four chains of five inverters
   hc_inv_1 u1_0 (.A(a[0]), .Y(s1[0]));
@@ -29,4 +31,8 @@ module hc_block (a, y);
   hc_inv_1 u3_3 (.A(s2[3]), .Y(s3[3]));
   hc_inv_1 u4_3 (.A(s3[3]), .Y(s4[3]));
   hc_inv_1 u5_3 (.A(s4[3]), .Y(y[3]));
+
+  // the stage outputs meet again in a NAND4 and an AOI21
+  hc_nand4_1 u_nand (.A(s2[0]), .B(s2[1]), .C(s2[2]), .D(s2[3]), .Y(all_high));
+  hc_aoi21_1 u_aoi (.A1(s3[0]), .A2(s3[1]), .B1(all_high), .Y(z));
 endmodule

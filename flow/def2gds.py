@@ -6,7 +6,8 @@ from pathlib import Path
 
 import klayout.db as db
 
-CELLS = ("hc_inv_1", "hc_tap_1", "hc_fill_1", "hc_fill_2", "hc_fill_4")
+# every cell with a source in cells/, so that a new cell needs no edit here
+CELLS = sorted(path.stem for path in (Path(__file__).resolve().parent.parent / "cells").glob("hc_*.toml"))
 
 
 def fail(message):

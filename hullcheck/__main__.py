@@ -14,22 +14,28 @@ def build_cells(arguments):
     out = Path(arguments.out)
     (out / "gds").mkdir(parents=True, exist_ok=True)
     (out / "place").mkdir(parents=True, exist_ok=True)
-    cells = select(arguments)
-    library = draw.new_layout()
-    for cell in cells:
+    start_all = time.perf_counter()
+    for cell in select(arguments):
         start = time.perf_counter()
         layout, report = draw.generate(cell)
         draw.write_gds(layout, out / "gds" / f"{cell.name}.gds")
-        library.create_cell(cell.name).copy_tree(layout.top_cell())
         (out / "place" / f"{cell.name}.json").write_text(json.dumps(report, indent=1) + "\n")
         least = report.get("least_sites")
         note = f", least {least}" if least is not None else ""
         print(f"cell {cell.name}: {cell.sites} sites ({cell.width:.2f} x 5.46 um{note}) "
               f"in {time.perf_counter() - start:.2f} s", flush=True)
 
-    # one file with every cell as a top cell, for the decks
-    if not arguments.cell:
-        draw.write_gds(library, out / "gds" / "library.gds")
+    # one file with every cell as a top cell, for the decks, from each cell's own GDS
+    library = draw.new_layout()
+    for cell in sources.load_all(arguments.cells):
+        path = out / "gds" / f"{cell.name}.gds"
+        if not path.is_file():
+            raise draw.DrawError(f"{path} is missing, so the library cannot be written; build every cell once")
+        single = draw.new_layout()
+        single.read(str(path))
+        library.create_cell(cell.name).copy_tree(single.top_cell())
+    draw.write_gds(library, out / "gds" / "library.gds")
+    print(f"cells: built in {time.perf_counter() - start_all:.2f} s", flush=True)
     return 0
 
 

@@ -6,7 +6,7 @@ from dataclasses import dataclass, fields, replace
 # so that the vertical budget can be tested against them
 RULES = {
     "Act.a": 0.15, "Act.b": 0.21, "Act.d": 0.122,
-    "Gat.a": 0.13, "Gat.b": 0.18, "Gat.c": 0.18, "Gat.d": 0.07,
+    "Gat.a": 0.13, "Gat.b": 0.18, "Gat.b1": 0.25, "Gat.c": 0.18, "Gat.d": 0.07,
     "Cnt.a": 0.16, "Cnt.b": 0.18, "Cnt.b1": 0.20, "Cnt.c": 0.07, "Cnt.d": 0.07,
     "Cnt.e": 0.14, "Cnt.f": 0.11, "Cnt.g1": 0.09, "Cnt.g2": 0.09,
     "pSD.a": 0.31, "pSD.b": 0.31, "pSD.c": 0.18, "pSD.c1": 0.03,
@@ -27,6 +27,7 @@ LAYERS = {
 
 DBU = 0.001
 GRID = 0.005
+SIDE_KEEPOUT = 0.12            # non-rail Metal1 to the cell side, so that two cells keep M1.e
 
 
 @dataclass(frozen=True)
@@ -64,6 +65,38 @@ class Row:
     # ring contacts under the rails
     rail_contact: float = 0.16
     gate_length: float = 0.13
+
+    # gate pitches along a device row, gate centre to gate centre
+    @property
+    def contacted_pitch(self):
+        """Two gates with a diffusion contact between them (Cnt.f on both sides of Cnt.a)."""
+        return round(self.gate_length + 2 * RULES["Cnt.f"] + RULES["Cnt.a"], 3)
+
+    @property
+    def uncontacted_pitch(self):
+        """Two gates on one diffusion with no contact: their pads keep Gat.b."""
+        pad = RULES["Cnt.a"] + 2 * RULES["Cnt.d"]
+        return round(max(pad + RULES["Gat.b"], self.gate_length + RULES["Gat.b1"]), 3)
+
+    @property
+    def diffusion_end(self):
+        """Activ beyond a gate edge that holds a contact (Cnt.f, Cnt.a, Cnt.c)."""
+        return round(RULES["Cnt.f"] + RULES["Cnt.a"] + RULES["Cnt.c"], 3)
+
+    @property
+    def break_pitch(self):
+        """Two gates on separate diffusions, Act.b apart."""
+        return round(self.gate_length + 2 * self.diffusion_end + RULES["Act.b"], 3)
+
+    @property
+    def activ_margin(self):
+        """Device Activ to the cell side: half an edge segment, then Act.b."""
+        return round(self.ring_width / 2 + RULES["Act.b"], 3)
+
+    @property
+    def first_gate(self):
+        """Least distance from the cell side to a gate centre."""
+        return round(self.activ_margin + self.diffusion_end + self.gate_length / 2, 3)
 
     @property
     def nmos_max_finger(self):

@@ -1,12 +1,15 @@
 # Cell sources
 
+import math
 import re
 import tomllib
 from dataclasses import dataclass, field
 from pathlib import Path
 
 from . import KIT
-from .row import ROW, ring_tap, solid_tap
+from .row import GRID, ROW, ring_tap, solid_tap
+
+LIMITS = Path(__file__).resolve().parent.parent / "decks" / "limits.toml"
 
 KINDS = ("logic", "tap", "fill")
 DEVICE_TYPES = {"nmos": "sg13_lv_nmos", "pmos": "sg13_lv_pmos"}
@@ -24,6 +27,20 @@ class Device:
     source: str
     drain: str
     width: float
+
+    @property
+    def fingers(self):
+        """The least number of equal fingers, each on the grid and within the row's limit."""
+        limit = ROW.nmos_max_finger if self.type == "nmos" else ROW.pmos_max_finger
+        least = max(1, math.ceil(self.width / limit - 1e-9))
+        for count in range(least, least + 4):
+            width = self.width / count
+            if width < 0.15 - 1e-9:
+                break
+            if abs(width / GRID - round(width / GRID)) < 1e-6:
+                return count
+        raise SourceError(f"device {self.name}: no finger count draws {self.width} um as equal fingers "
+                          f"of at most {limit} um on the {GRID} um grid")
 
 
 @dataclass
@@ -51,6 +68,18 @@ class Cell:
 
     def taps(self):
         return solid_tap(self.sites) if self.solid else ring_tap(self.sites)
+
+    @property
+    def spacing_limit(self):
+        """The specification's least spacing of a sensitive pair, um."""
+        return sensitive_spacing()
+
+
+def sensitive_spacing():
+    try:
+        return float(tomllib.loads(LIMITS.read_text())["sensitive"]["spacing_um"])
+    except (OSError, KeyError, ValueError, tomllib.TOMLDecodeError) as error:
+        raise SourceError(f"{LIMITS}: no sensitive spacing ({error})") from None
 
 
 def load(path):
@@ -110,14 +139,36 @@ def load(path):
             raise SourceError(f"{path}: device {number + 1}: {error}") from None
         if device.type not in DEVICE_TYPES:
             raise SourceError(f"{path}: device {device.name}: type '{device.type}' is not nmos or pmos")
-        limit = ROW.nmos_max_finger if device.type == "nmos" else ROW.pmos_max_finger
-        if not 0.15 <= device.width <= limit + 1e-9:
-            raise SourceError(f"{path}: device {device.name}: width {device.width} um outside 0.15 to {limit} um")
+        if not isinstance(device.width, (int, float)) or device.width < 0.15:
+            raise SourceError(f"{path}: device {device.name}: width {device.width} um under 0.15 um")
+        try:
+            device.fingers
+        except SourceError as error:
+            raise SourceError(f"{path}: {error}") from None
         cell.devices.append(device)
     if kind == "logic" and not cell.devices:
         raise SourceError(f"{path}: a logic cell needs devices")
     if kind != "logic" and cell.devices:
         raise SourceError(f"{path}: a {kind} cell holds no devices")
+
+    # every device net is a port or a net of the schematic, written apart from this source
+    _, elements = read_schematic(path.with_suffix(".spice"))
+    schematic_nets = {node for _, positional, _ in elements for node in positional[:-1]}
+    for device in cell.devices:
+        for role in ("gate", "source", "drain"):
+            net = getattr(device, role)
+            if net not in cell.ports and net not in schematic_nets:
+                raise SourceError(f"{path}: device {device.name}: {role} net {net} is neither a port "
+                                  "nor a net of the schematic")
+
+    # sensitive groups: pairs of nets whose diffusions keep the specification's spacing
+    device_nets = {net for device in cell.devices for net in (device.source, device.drain)}
+    for group in cell.sensitive:
+        if not isinstance(group, dict) or set(group) != {"name", "nets"} or len(group["nets"]) < 2:
+            raise SourceError(f"{path}: a sensitive group needs a name and two or more nets")
+        for net in group["nets"]:
+            if net not in device_nets:
+                raise SourceError(f"{path}: sensitive net {net} has no source or drain")
     return cell
 
 

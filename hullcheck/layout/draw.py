@@ -2,8 +2,8 @@
 
 import klayout.db as db
 
-from ..row import DBU, LAYERS, ROW, RULES
-from . import rules
+from ..row import DBU, LAYERS, ROW, RULES, SIDE_KEEPOUT
+from . import route, rules
 from .place import place
 
 CONTACT = RULES["Cnt.a"]
@@ -12,9 +12,6 @@ CONTACT_ARRAY_SPACE = RULES["Cnt.b1"]
 ENCLOSURE = RULES["Cnt.c"]
 M1_END = RULES["M1.c1"]
 M1_SPACE = RULES["M1.b"]
-STRAP = 0.20                   # Metal1 over a contact column
-PIN_STRIP = 0.29               # a Via1 with its Metal1 end cap fits across
-SIDE_KEEPOUT = 0.12            # non-rail Metal1 to the cell side, so that two cells keep M1.e
 
 
 class DrawError(Exception):
@@ -116,92 +113,103 @@ def draw_tap_contacts(canvas, cell):
     canvas.box("Metal1", keep, min(high_rows) - CONTACT / 2 - M1_END, width - keep, ROW.height)
 
 
-# Logic cell: columns of devices, then the Metal1 strips
-def draw_columns(canvas, cell, columns):
-    strips = {}
-    for column in columns:
-        for device in (column.nmos, column.pmos):
-            if device is not None:
-                draw_device(canvas, column, device, strips)
-    return strips
+# Logic cell: devices as placed, then the routed Metal1
+GATE_METAL = (CONTACT / 2, CONTACT / 2 + M1_END)     # half width and half height over a gate contact
+MAX_PLACEMENTS = 12
 
 
-def draw_device(canvas, column, device, strips):
-    nmos = device.type == "nmos"
-    gate = column.gate_x()
-    half_gate = ROW.gate_length / 2
-    left, right = column.activ()
-    if nmos:
-        top = ROW.nmos_band[1]
-        bottom = round(top - device.width, 3)
-        pad_low, pad_high = ROW.nmos_gate_pad
-        contact_y = sum(ROW.nmos_gate_contact) / 2
-        poly_low, poly_high = bottom - RULES["Gat.c"], pad_high
+def gate_contact_y(kind):
+    return sum(ROW.nmos_gate_contact if kind == "nmos" else ROW.pmos_gate_contact) / 2
+
+
+def activ_band(kind, width):
+    if kind == "nmos":
+        return round(ROW.nmos_band[1] - width, 3), ROW.nmos_band[1]
+    return ROW.pmos_band[0], round(ROW.pmos_band[0] + width, 3)
+
+
+def diffusion_contact_rows(kind, width):
+    """Contact centres of a diffusion column, clear of the gate contact Metal1 beside it by M1.b."""
+    bottom, top = activ_band(kind, width)
+    clear = GATE_METAL[1] + M1_SPACE + CONTACT / 2 + M1_END
+    if kind == "nmos":
+        top = min(top, round(gate_contact_y(kind) - clear + CONTACT / 2 + ENCLOSURE, 3))
     else:
-        bottom = ROW.pmos_band[0]
-        top = round(bottom + device.width, 3)
-        pad_low, pad_high = ROW.pmos_gate_pad
-        contact_y = sum(ROW.pmos_gate_contact) / 2
-        poly_low, poly_high = pad_low, top + RULES["Gat.c"]
-    canvas.box("Activ", left, bottom, right, top)
-    if not nmos:
+        bottom = max(bottom, round(gate_contact_y(kind) + clear - CONTACT / 2 - ENCLOSURE, 3))
+    return contact_rows(bottom, top)
+
+
+def draw_devices(canvas, cell, placement):
+    """Draw Activ and gates; return what each net must reach as router terminals."""
+    terminals = []
+    half_gate = ROW.gate_length / 2
+    pad_half = CONTACT / 2 + RULES["Cnt.d"]
+    for kind, slots in placement.rows.items():
+        y = gate_contact_y(kind)
+        pad_low, pad_high = ROW.nmos_gate_pad if kind == "nmos" else ROW.pmos_gate_pad
+        for slot in slots:
+            bottom, top = activ_band(kind, slot.finger.width)
+            poly_low, poly_high = (bottom - RULES["Gat.c"], pad_high) if kind == "nmos" else \
+                (pad_low, top + RULES["Gat.c"])
+            canvas.box("GatPoly", slot.x - half_gate, poly_low, slot.x + half_gate, poly_high)
+            canvas.box("GatPoly", slot.x - pad_half, pad_low, slot.x + pad_half, pad_high)
+            canvas.box("Activ", slot.x - half_gate, bottom, slot.x + half_gate, top)
+            canvas.contact(slot.x, y)
+            terminals.append(route.Terminal(slot.finger.gate, box=nm_box(
+                slot.x - GATE_METAL[0], y - GATE_METAL[1], slot.x + GATE_METAL[0], y + GATE_METAL[1])))
+    for region in placement.diffusions:
+        bottom, top = activ_band(region.type, region.width)
+        canvas.box("Activ", region.low, bottom, region.high, top)
+        if region.contact is None:
+            continue
+        rows = diffusion_contact_rows(region.type, region.width)
+        if not rows:
+            raise DrawError(f"{cell.name}: no room for a contact on net {region.net} at x = {region.contact}")
+        terminals.append(route.Terminal(region.net, places=[(round(region.contact * 1000), round(y * 1000))
+                                                            for y in rows]))
+    if "pmos" in placement.rows:
         keep = ROW.ring_width / 2 + RULES["pSD.d1"]
         canvas.box("pSD", keep, ROW.n_ring_inner[1] + RULES["pSD.d1"], canvas.width - keep, ROW.psd_high_edge)
 
-    # gate and its contact pad on the strip side
-    canvas.box("GatPoly", gate - half_gate, poly_low, gate + half_gate, poly_high)
-    strip_x = ROW.m2_track(column.strip_track())
-    pad_half = CONTACT / 2 + RULES["Cnt.d"]
-    pad_left = min(strip_x - pad_half, gate - half_gate)
-    pad_right = max(strip_x + pad_half, gate + half_gate)
-    canvas.box("GatPoly", pad_left, pad_low, pad_right, pad_high)
-    canvas.contact(strip_x, contact_y)
-    strips.setdefault(device.gate, []).append(("gate", strip_x, contact_y - CONTACT / 2 - M1_END,
-                                               contact_y + CONTACT / 2 + M1_END))
-
-    # source and drain contacts; the source column keeps M1.b from the gate strip
-    gate_clear = CONTACT / 2 + M1_END + M1_SPACE + M1_END
-    for role, x, net in (("source", column.source_x(), device.source),
-                         ("drain", column.drain_x(), device.drain)):
-        rows = contact_rows(bottom, top)
-        if role == "source":
-            rows = [y for y in rows if abs(y - contact_y) >= gate_clear + CONTACT / 2 - 1e-9]
-        if not rows:
-            raise DrawError(f"{device.name}: no room for a {role} contact")
-        for y in rows:
-            canvas.contact(x, y)
-        strips.setdefault(net, []).append((role, x, min(rows) - CONTACT / 2 - M1_END,
-                                           max(rows) + CONTACT / 2 + M1_END))
+    # rails
+    rail = ROW.rail_width / 2
+    terminals.append(route.Terminal("VSS", box=nm_box(0, -rail, canvas.width, rail), space=route.WIDE_SPACE))
+    terminals.append(route.Terminal("VDD", box=nm_box(0, ROW.height - rail, canvas.width, ROW.height + rail),
+                                    space=route.WIDE_SPACE))
+    return terminals
 
 
-def draw_routes(canvas, cell, strips):
-    pins = {}
-    for net, pieces in strips.items():
-        if net == "VSS" or net == "VDD":
-            for role, x, low, high in pieces:
-                if (net == "VSS") != (high < ROW.nwell_bottom):
-                    raise DrawError(f"{cell.name}: {net} on a {role} across the wells is not routed")
-                if net == "VSS":
-                    canvas.box("Metal1", x - STRAP / 2, 0, x + STRAP / 2, high)
-                else:
-                    canvas.box("Metal1", x - STRAP / 2, low, x + STRAP / 2, ROW.height)
-            continue
-        xs = {round(x, 3) for _, x, _, _ in pieces}
-        if len(xs) != 1:
-            raise DrawError(f"{cell.name}: net {net} spans several tracks; only one-track nets are routed")
-        x = xs.pop()
-        low = min(piece[2] for piece in pieces)
-        high = max(piece[3] for piece in pieces)
-        for role, _, piece_low, piece_high in pieces:
-            if role == "source":
-                raise DrawError(f"{cell.name}: source on net {net} is not routed yet")
-        box = (x - PIN_STRIP / 2, low, x + PIN_STRIP / 2, high)
-        canvas.box("Metal1", *box)
-        pins[net] = box
-    for net in cell.inputs + cell.outputs:
-        if net not in pins:
-            raise DrawError(f"{cell.name}: pin {net} is not connected to any device")
-    return pins
+def nm_box(left, bottom, right, top):
+    return tuple(int(round(value * 1000)) for value in (left, bottom, right, top))
+
+
+def grid_lines(cell, placement):
+    """Columns and rows of the routing grid, in nm."""
+    columns = {round(slot.x * 1000) for slots in placement.rows.values() for slot in slots}
+    columns |= {round(region.contact * 1000) for region in placement.diffusions if region.contact is not None}
+    columns |= {round(x * 1000) for x in ROW.m2_tracks(cell.sites)}
+    rows = {0, round(ROW.height * 1000)}
+    rows |= {round(ROW.m1_track(j) * 1000) for j in ROW.usable_m1_tracks()}
+    rows |= {round(gate_contact_y(kind) * 1000) for kind in placement.rows}
+    for region in placement.diffusions:
+        if region.contact is not None:
+            rows |= {round(y * 1000) for y in diffusion_contact_rows(region.type, region.width)}
+    return sorted(columns), sorted(rows)
+
+
+def draw_metal(canvas, routes):
+    """Draw the chosen contacts and each routed net in Metal1, filling its own notches under M1.b."""
+    for _, x, y in routes.contacts:
+        canvas.contact(x / 1000, y / 1000)
+    close = int(round(M1_SPACE / 2 / DBU))
+    for net, boxes in sorted(routes.nets.items()):
+        region = db.Region()
+        for box in boxes:
+            region.insert(db.Box(*box))
+        region.merge()
+        region = region.sized(close).sized(-close) | region
+        canvas.region("Metal1", region)
+    return {pin: tuple(value / 1000 for value in box) for pin, box in routes.pins.items()}
 
 
 def draw_pins(canvas, cell, pins):
@@ -213,6 +221,30 @@ def draw_pins(canvas, cell, pins):
     for net, y in (("VSS", 0.0), ("VDD", ROW.height)):
         canvas.box("Metal1.pin", 0, y - rail, cell.width, y + rail)
         canvas.text("Metal1.text", net, cell.width / 2, y)
+
+
+def place_and_route(canvas, cell):
+    """Route the best placement; when the router cannot, exclude it and take the next, a counted number of times."""
+    excluded, tried = [], []
+    for attempt in range(MAX_PLACEMENTS):
+        placement = place(cell, excluded)
+        trial = Canvas(canvas.layout, canvas.layout.create_cell(f"{cell.name}_trial{attempt}"))
+        trial.width = canvas.width
+        terminals = draw_devices(trial, cell, placement)
+        columns, rows = grid_lines(cell, placement)
+        try:
+            routes = route.route(cell.name, cell.width, terminals, cell.inputs + cell.outputs, columns, rows)
+        except route.RoutingError as error:
+            print(f"cell {cell.name}: placement {attempt + 1} does not route ({error})", flush=True)
+            tried.append(str(error))
+            excluded.append(placement.report["rows"])
+            canvas.layout.delete_cell(trial.cell.cell_index())
+            continue
+        canvas.layout.delete_cell(trial.cell.cell_index())
+        draw_devices(canvas, cell, placement)
+        placement.report["placements_tried"] = attempt + 1
+        return placement, routes
+    raise DrawError(f"{cell.name}: none of {MAX_PLACEMENTS} placements routes; the best one: {tried[0]}")
 
 
 def new_layout():
@@ -235,10 +267,10 @@ def generate(cell):
     elif cell.kind == "fill":
         draw_pins(canvas, cell, {})
     else:
-        columns, report = place(cell)
-        strips = draw_columns(canvas, cell, columns)
-        pins = draw_routes(canvas, cell, strips)
+        placement, routes = place_and_route(canvas, cell)
+        pins = draw_metal(canvas, routes)
         draw_pins(canvas, cell, pins)
+        report = dict(placement.report, routing=routes.report)
 
     # merge each layer so that the GDS holds one polygon per shape
     for name in ("Activ", "pSD", "Substrate", "Metal1", "GatPoly", "NWell"):

@@ -228,6 +228,73 @@ list until that part is built and its test passes.
        study. Case in the pending list.
      - Comes with the critical-charge study.
 
+Review of the generator and characteriser change
+------------------------------------------------
+
+The first generator could draw only the inverter, so the layout generation
+and the characterisation were planned anew and reviewed on the same terms.
+A script-drawn NAND4 on this row came first: it was clean in the kit's DRC
+and LVS in 7 sites, in Metal1 alone, with its output crossing the channel on
+a free column at the end of the row.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 38 10 27 20
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - G1
+     - The DCVSL constraints fail signoff's arcs check, and half of them are
+       never simulated. A probe of signoff with draft Liberty showed that no
+       one Liberty form lets signoff simulate the whole operand rule.
+     - Blocks sign-off
+     - The DCVSL cells are modelled as they behave, the characteriser writes
+       the constraints that signoff simulates, and the project's own
+       one-point bench holds the rest of the operand rule.
+     - Comes with the DCVSL Liberty.
+   * - G2
+     - Yosys cannot map logic onto an inverter, a NAND4 and an AOI21 alone:
+       ABC aborts until a 2-input NAND and NOR exist.
+     - Blocks the routed block
+     - The block keeps a hand-written netlist until ``hc_nand2_1``,
+       ``hc_nor2_1`` and ``hc_buf_2`` exist.
+     - signoff routed on the hand-written block, which now uses
+       ``hc_nand4_1`` and ``hc_aoi21_1``. Synthesis comes with the 2-input
+       gates.
+   * - G3
+     - CI on two cores ran past 60 minutes in the budget once
+       characterisation and the study were counted.
+     - Budget overrun
+     - The budget was recomputed, and each step's cost is measured as it
+       lands.
+     - ``reports/ci_timing.md``, measured at each landing.
+   * - G4
+     - The placement counted the wrong resource. A diffusion contact sits
+       0.255 um from the gate contact beside it, so an output cannot leave
+       its row on its own column, and channel tracks j = 4 and 7 lie within
+       M1.b of the gate contacts.
+     - Wrong result
+     - The router's grid keeps every node of a net M1.b from every other
+       net's Metal1, so an output finds a free column by itself. The
+       placement allows at most two gate nets to jog past any gate and makes
+       the width at least the pin count plus two. A placement that does not
+       route is excluded and the next is tried.
+     - ``tests/test_place.py`` (least widths, shared diffusion, sensitive
+       spacing), ``tests/test_route.py`` (a walled net and a pin without
+       room are named), and signoff drc, lvs and lef on both new cells.
+   * - G5
+     - Each fault rebuilt the whole library, so the solver ran for every
+       cell once for each fault.
+     - Budget overrun (minor)
+     - ``make cells ONLY=NAME`` regenerates one cell and rewrites the
+       library file from the cells' own GDS. Each fault rebuilds only the
+       cell that its patch touches.
+     - ``tests/test_layout.py`` (a one-cell rebuild keeps the library whole)
+       and the faults' time in signoff's report.
+
 Probe of the built decks
 ------------------------
 

@@ -11,10 +11,10 @@ with full rings (the sg13g2_stdcell row is 3.78 um high and has tap stripes
 but no closed rings), and on a critical-charge study of those cells against
 the nearest sg13g2_stdcell gates.
 
-The row, the layout generator, the first group of cells (with schematics
-and LEF) and the three decks with their cases are built, and signoff's drawn
-checks (drc, abutment, lvs, pex, lef, original and rebuilt) run on the
-cells. Parts marked *planned* are not built yet.
+The row, the layout generator, the first two groups of cells (with
+schematics and LEF) and the three decks with their cases are built, and
+signoff's drawn checks (drc, abutment, lvs, pex, lef, original and rebuilt)
+run on the cells. Parts marked *planned* are not built yet.
 Each of them stands in the pending list of sign-off until it is built, and
 only ``SIGNOFF PASS`` counts as signed off.
 
@@ -230,11 +230,11 @@ delay and power comparison use.
    * - ``hc_nand4_1``
      - Y = !(A & B & C & D)
      - sg13g2_nand4_1
-     - planned
+     - built
    * - ``hc_aoi21_1``
      - Y = !((A1 & A2) | B1)
      - sg13g2_a21oi_1
-     - planned
+     - built
    * - ``hc_slao22_1``
      - Static-latched DCVSL, dual-rail AO22
      - sg13g2_a22oi_1 with sg13g2_inv_1
@@ -250,14 +250,53 @@ delay and power comparison use.
        sg13g2_o21ai_1, sg13g2_a22oi_1
      - planned, after the routed block passes
 
-The placement solver (OR-Tools CP-SAT, one worker, fixed seed) orders and
-flips the NMOS and PMOS columns within the fixed width. The width may be at
-most one site above the least feasible width, which the solver reports. In
-a cell with sensitive pairs (*planned* with the DCVSL cells) the spacing
-limit is a hard constraint, and the objective is the largest smallest
-spacing over the pairs. A cell whose solver ends without a proven optimum or
-without a placement fails the build. The solver's limit is a count of
-conflicts, never seconds, so two runs give the same GDS.
+``hc_nand4_1`` and ``hc_aoi21_1`` have the device sizes of sg13g2_nand4_1
+and sg13g2_a21oi_1 (NMOS 0.74 um, PMOS 1.12 um), so that their worst-case
+pull-up and pull-down paths are no weaker than the kit gates'.
+
+Layout generation
+~~~~~~~~~~~~~~~~~
+
+A device wider than the row's finger limit (0.95 um NMOS, 1.45 um PMOS) is
+drawn as the least number of equal fingers whose width lies on the 5 nm
+grid, and a width that no such count draws is refused. The NMOS fingers form
+one row inside the p+ ring and the PMOS fingers one row inside the n+ ring.
+The placement solver (OR-Tools CP-SAT, one worker, fixed seed, a limit of
+200,000 conflicts) gives each finger a slot and an orientation. Two
+neighbouring fingers may share their diffusion when the nets at their
+touching ends are equal. The gate pitch is then 0.48 um when the shared net
+has no other terminal and takes no contact (pads 0.30 um wide, Gat.b), and
+0.51 um when it takes one (Cnt.f, Cnt.a, Cnt.f). Fingers on separate
+diffusions are 1.02 um apart (Act.b), and a gate centre lies at least
+0.765 um from the cell side. These pitches are derived in
+``hullcheck/row.py`` from the rule values.
+
+The solver works in stages, each earlier result fixed. It first proves the
+least width in sites, which is at least the number of pins plus two because
+a pin's Via1 landing cannot sit on an edge track. The cell's fixed width may
+be at most one site above it. In a cell with sensitive pairs the
+specification's spacing is a hard constraint and the largest smallest
+spacing is the objective, measured between every source or drain region of
+the two nets, the deck's own definition. Last, the spread of each net's
+gates and diffusions is made least, with at most two gate nets jogging past
+any gate, because the channel between the rows holds two free Metal1 tracks
+(j = 5 and 6). A stage that ends without a proven optimum fails the build.
+
+The router works on a grid of Metal1 nodes: every gate, contact and Metal2
+track column crossed with the Metal1 tracks, the gate contact rows and the
+contact rows of each diffusion. Two nets may not use nodes whose Metal1
+would come closer than M1.b (0.22 um from the rails, M1.e), and no signal
+Metal1 comes within 0.12 um of a cell side. A diffusion takes a contact at
+each of its places that the net's Metal1 covers, and at least one. Each pin
+covers two Via1 landing points on a Metal2 track of its own. Nets are routed
+as trees of shortest paths and routed again, with the cost of contested
+nodes raised, for at most 40 rounds. If no round is free of conflicts, the
+next best placement is tried, up to 12. A cell that none of them routes
+fails the build, and the message names the nets that clash. The router uses
+Metal1 only. CP-SAT was tried first on the same grid and was given up: on
+the first placement of ``hc_aoi21_1`` it found no route within 20,000
+conflicts (16 s with the linear relaxation off), nor within 100 s with it
+on.
 
 Sensitive nodes are labelled ``sensitive:GROUP:NET`` on TEXT over the node's
 Metal1, and the nets of one group form the pairs. The diffusion of a node is

@@ -6,8 +6,8 @@ import sys
 import time
 from pathlib import Path
 
-from . import kitlvs, lef, sources, verilog
-from .layout import draw, place
+from . import kitlvs, lef, report, sources, verilog
+from .layout import draw, place, route
 
 
 def build_cells(arguments):
@@ -67,6 +67,13 @@ def kit_lvs(arguments):
     return 0
 
 
+def build_report(arguments):
+    text = report.cells_report(arguments.cells, arguments.build, arguments.lef)
+    Path(arguments.out).write_text(text)
+    print(f"report: wrote {arguments.out}", flush=True)
+    return 0
+
+
 def select(arguments):
     cells = sources.load_all(arguments.cells)
     if not cells:
@@ -100,11 +107,17 @@ def main(argv=None):
         if name == "kit-lvs":
             command.add_argument("--jobs", type=int, default=len(os.sched_getaffinity(0)))
         command.set_defaults(function=function)
+    command = commands.add_parser("report")
+    command.add_argument("--cells", default="cells", help="folder of cell sources")
+    command.add_argument("--build", default="build")
+    command.add_argument("--lef", default="lef")
+    command.add_argument("--out", default="reports/cells.md")
+    command.set_defaults(function=build_report)
     arguments = parser.parse_args(argv)
     try:
         return arguments.function(arguments)
     except (sources.SourceError, place.PlacementError, draw.DrawError, lef.LefError,
-            verilog.VerilogError, kitlvs.KitLvsError) as error:
+            verilog.VerilogError, kitlvs.KitLvsError, report.ReportError, route.RoutingError) as error:
         print(f"error: {error}", file=sys.stderr)
         return 2
 

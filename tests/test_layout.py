@@ -1,5 +1,6 @@
 # Generated layout against the row rules
 import json
+import shutil
 import os
 import subprocess
 import sys
@@ -139,3 +140,17 @@ def test_rings_are_tap_devices(cells, generated):
         psd = db.Region(top.shapes(layout.find_layer(14, 0)))
         p_ring = activ & psd & db.Region(db.Box(-1000, -1000, 100000, int(ROW.nwell_bottom * 1000)))
         assert (p_ring - substrate).is_empty(), name
+
+
+def test_one_cell_rebuild_keeps_the_library_whole(root, tmp_path):
+    shutil.copytree(root / "build" / "gds", tmp_path / "gds")
+    command = [sys.executable, "-m", "hullcheck", "cells", "--cell", "hc_inv_1", "--out", str(tmp_path)]
+    result = subprocess.run(command, cwd=root, capture_output=True, text=True, timeout=300)
+    print(result.stdout)
+    assert result.returncode == 0, result.stderr
+    built = [line.split(":")[0] for line in result.stdout.splitlines() if line.startswith("cell ")]
+    assert built == ["cell hc_inv_1"]
+    library = db.Layout()
+    library.read(str(tmp_path / "gds" / "library.gds"))
+    names = sorted(library.cell(index).name for index in library.each_top_cell())
+    assert names == sorted(path.stem for path in (root / "cells").glob("hc_*.toml"))

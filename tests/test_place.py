@@ -3,22 +3,59 @@ import copy
 
 import pytest
 
+from hullcheck import sources
 from hullcheck.layout import place
+from hullcheck.row import ROW
+
+CASES = "tests/cases/sources"
 
 
-def test_inverter_least_width(cells):
-    inverter = cells["hc_inv_1"]
-    least = place.least_sites(inverter)
-    print(f"hc_inv_1: least {least} sites, fixed {inverter.sites}")
-    assert least == 4
-    assert least <= inverter.sites <= least + 1
+def stack(shared):
+    """Three NMOS in series (shared: on one diffusion) and three PMOS in parallel, as a cell source."""
+    inner = ["n1", "n2"] if shared else ["n1", "n2", "n3", "n4"]
+    nets = ["Y", inner[0], inner[0] if shared else inner[1], inner[1] if shared else inner[2],
+            inner[1] if shared else inner[3], "VSS"]
+    devices = [sources.Device(f"MN{i}", "nmos", gate, nets[2 * i], nets[2 * i + 1], 0.74)
+               for i, gate in enumerate("ABC")]
+    devices += [sources.Device(f"MP{i}", "pmos", gate, "VDD", "Y", 1.12) for i, gate in enumerate("ABC")]
+    return sources.Cell(name="hc_stack_1", kind="logic", sites=8, ports=["A", "B", "C", "Y", "VDD", "VSS"],
+                        inputs=["A", "B", "C"], outputs=["Y"], function={"Y": "!(A & B & C)"}, devices=devices)
+
+
+def test_shared_diffusion_takes_fewer_sites():
+    shared, apart = place.least_sites(stack(True)), place.least_sites(stack(False))
+    print(f"three NMOS in series: {shared} sites on one diffusion, {apart} sites apart")
+    assert shared < apart
+    assert shared == 6 and apart == 8
+
+
+@pytest.mark.parametrize("name,least", [("hc_inv_1", 4), ("hc_nand4_1", 7), ("hc_aoi21_1", 6)])
+def test_least_width(cells, name, least):
+    found = place.least_sites(cells[name])
+    print(f"{name}: least {found} sites, fixed {cells[name].sites}")
+    assert found == least
+    assert found <= cells[name].sites <= found + 1
 
 
 def test_placement_report(cells):
-    columns, report = place.place(cells["hc_inv_1"])
-    assert report["least_sites"] == 4 and len(columns) == 1
-    left, right = columns[0].activ()
-    assert left >= 0.36 - 1e-9 and right <= 1.92 - 0.36 + 1e-9
+    placement = place.place(cells["hc_nand4_1"])
+    report = placement.report
+    print(report)
+    assert report["least_sites"] == 7
+    assert all(stage["status"] == "OPTIMAL" for stage in report["stages"].values())
+    assert report["channel_density"] <= place.CHANNEL_TRACKS
+    for region in placement.diffusions:
+        assert region.low >= ROW.activ_margin - 1e-9
+        assert region.high <= cells["hc_nand4_1"].width - ROW.activ_margin + 1e-9
+
+
+def test_nand4_stack_shares_one_diffusion(cells):
+    placement = place.place(cells["hc_nand4_1"])
+    stack_nets = [region.net for region in placement.diffusions if region.type == "nmos"]
+    print(stack_nets)
+    assert sorted(stack_nets) == sorted(["Y", "n1", "n2", "n3", "VSS"])
+    bare = [region for region in placement.diffusions if region.net in ("n1", "n2", "n3")]
+    assert all(region.contact is None for region in bare)
 
 
 def test_width_under_least_fails(cells):
@@ -31,14 +68,44 @@ def test_width_under_least_fails(cells):
 def test_width_two_over_least_fails(cells):
     wide = copy.deepcopy(cells["hc_inv_1"])
     wide.sites = 6
-    with pytest.raises(place.PlacementError, match="more than one over the least"):
+    with pytest.raises(place.PlacementError, match="hc_inv_1: 6 sites is more than one over the least, 4"):
         place.place(wide)
     wide.sites = 5
     place.place(wide)
 
 
-def test_two_devices_on_one_gate_are_refused(cells):
-    doubled = copy.deepcopy(cells["hc_inv_1"])
-    doubled.devices.append(copy.deepcopy(doubled.devices[0]))
-    with pytest.raises(place.PlacementError, match="two NMOS on gate A"):
-        place.place(doubled)
+def test_source_side_pair_is_placed_apart(root):
+    cell = sources.load(root / CASES / "hc_sourcepair_1.toml")
+    placement = place.place(cell)
+    print(placement.report)
+    assert placement.report["least_sites"] == 5
+    assert placement.report["sensitive_spacing_um"] == pytest.approx(1.15)
+    ends = {region.net: region for region in placement.diffusions}
+    assert ends["y"].low - ends["x"].high == pytest.approx(1.15)
+
+
+def test_spacing_limit_that_no_placement_meets_fails(root):
+    cell = sources.load(root / CASES / "hc_sourcepair_1.toml")
+    cell.sites = 5
+    with pytest.raises(place.PlacementError,
+                       match="hc_sourcepair_1: no placement in 5 sites keeps every sensitive pair 1.0 um apart"):
+        place.place(cell)
+
+
+def groups_cell(root, order):
+    """hc_sourcepair_1 with a second PMOS pair, its groups listed in the given order."""
+    cell = sources.load(root / CASES / "hc_sourcepair_1.toml")
+    cell.sites = 9
+    cell.devices += [sources.Device("MP3", "pmos", "G1", "u", "VDD", 1.12),
+                     sources.Device("MP4", "pmos", "G2", "VDD", "w", 1.12)]
+    groups = {"far": {"name": "far", "nets": ["x", "y"]}, "near": {"name": "near", "nets": ["u", "w"]}}
+    cell.sensitive = [groups[name] for name in order]
+    return cell
+
+
+def test_unequal_spacings_in_both_orders(root):
+    first = place.place(groups_cell(root, ["far", "near"])).report["sensitive_spacing_um"]
+    second = place.place(groups_cell(root, ["near", "far"])).report["sensitive_spacing_um"]
+    print(f"smallest sensitive spacing: {first} and {second} um")
+    assert first == second
+    assert first >= 1.0

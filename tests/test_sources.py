@@ -22,7 +22,10 @@ BAD_SOURCES = [
     ("hc_garbled_1", "not a readable TOML file"),
     ("hc_nokit_1", "kit 'nokit' is not ihp-sg13g2"),
     ("hc_noports_1", "missing key 'ports'"),
-    ("hc_wide_1", "width 0.955 um outside"),
+    ("hc_wide_1", "device MN1: no finger count draws 0.955 um as equal fingers"),
+    ("hc_badtype_1", "device MN1: type 'nfet' is not nmos or pmos"),
+    ("hc_noschematic_1", "hc_noschematic_1.spice: no such schematic"),
+    ("hc_badnet_1", "device MN1: drain net Z is neither a port nor a net of the schematic"),
 ]
 
 
@@ -39,7 +42,11 @@ def test_bad_source_exits_2(root, tmp_path, name, message):
     folder = tmp_path / "cells"
     folder.mkdir()
     case = root / CASES / f"{name}.toml"
-    shutil.copy(case if case.exists() else root / "cells" / "hc_fill_1.toml", folder)
+    if not case.exists():
+        case = root / "cells" / "hc_fill_1.toml"
+    for path in (case, case.with_suffix(".spice")):
+        if path.exists():
+            shutil.copy(path, folder)
 
     # run the command line on it
     command = [sys.executable, "-m", "hullcheck", "cells", "--cells", str(folder), "--cell", name,

@@ -133,9 +133,11 @@ def route(name, width, terminals, pins, columns, rows):
             raise RoutingError(f"{name}: pin {pin} has no free place for two Via1 landing points")
         candidates[pin] = options
 
-    # nodes whose Metal1 would come closer than M1.b to each node's
+    # nodes whose Metal1 would come closer than M1.b to each node's, and those within the coupling halo
     close = [[other for other in range(len(nodes)) if not _apart(boxes[number], boxes[other], SPACE)]
              for number in range(len(nodes))]
+    halo = [[other for other in range(len(nodes)) if not _apart(boxes[number], boxes[other], HALO)]
+            for number in range(len(nodes))]
     neighbours = [[] for _ in nodes]
     for low, high, length in grid.edges:
         neighbours[low].append((high, length))
@@ -146,16 +148,21 @@ def route(name, width, terminals, pins, columns, rows):
     trees = {}
     for iteration in range(MAX_ITERATIONS):
         presence = [dict() for _ in nodes]
+        nearby = [set() for _ in nodes]
         trees = {}
         taken_tracks = set()
         for net in _order(nets, terminals, candidates):
             tree = _grow(net, terminals, members, candidates.get(net), taken_tracks, usable[net], neighbours,
-                         close, presence, history, pressure)
+                         close, presence, nearby, history, pressure)
             if tree is None:
                 raise RoutingError(f"{name}: net {net} cannot reach all of its terminals on the grid")
             trees[net] = tree
             for number in tree["near"]:
                 presence[number][net] = presence[number].get(net, 0) + 1
+            if net not in SUPPLIES:
+                for number in tree["nodes"]:
+                    for other in halo[number]:
+                        nearby[other].add(net)
             if tree["pin"] is not None:
                 taken_tracks.add(tree["pin"][0])
 
@@ -199,6 +206,12 @@ def route(name, width, terminals, pins, columns, rows):
 
 
 MAX_ITERATIONS = 40
+SUPPLIES = ("VDD", "VSS")
+
+# Signal Metal1 within HALO of another signal net's costs COUPLING more a unit of length, so that an
+# input and an output run apart where the cell has room: their coupling adds to the input capacitance.
+HALO = 400
+COUPLING = 0.6
 PIN_WEIGHT = 500                                  # nm of wire that one contested node under a pin is worth
 
 
@@ -208,7 +221,8 @@ def _order(nets, terminals, candidates):
     return sorted(nets, key=lambda net: (net not in ("VDD", "VSS"), -count[net], net))
 
 
-def _grow(net, terminals, members, options, taken_tracks, usable, neighbours, close, presence, history, pressure):
+def _grow(net, terminals, members, options, taken_tracks, usable, neighbours, close, presence, nearby, history,
+          pressure):
     """One net's tree: from its first terminal, the cheapest path to the nearest unreached terminal, in turn."""
     import heapq
 
@@ -227,7 +241,8 @@ def _grow(net, terminals, members, options, taken_tracks, usable, neighbours, cl
 
     def cost(number):
         others = sum(count for other, count in presence[number].items() if other != net)
-        return 1.0 + pressure * others + history[number]
+        coupled = COUPLING * len(nearby[number] - {net}) if net not in SUPPLIES else 0.0
+        return 1.0 + pressure * others + history[number] + coupled
 
     def join(kind, reached, payload):
         if kind == "fixed":

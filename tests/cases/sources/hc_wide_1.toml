@@ -1,4 +1,4 @@
-# cell source with an NMOS wider than one finger
+# cell source with an NMOS width that no count of equal fingers draws on the grid
 name = "hc_wide_1"
 kit = "ihp-sg13g2"
 kind = "logic"

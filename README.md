@@ -26,12 +26,16 @@ Each cell is generated from two sources in `cells/`. `NAME.toml` gives the devic
 | cell | function | sites | area (um2) | nearest kit cell | kit area (um2) |
 |---|---|---|---|---|---|
 | `hc_inv_1` | Y = !A | 4 | 10.48 | sg13g2_inv_1 | 5.44 |
+| `hc_nand4_1` | Y = !(A & B & C & D) | 7 | 18.35 | sg13g2_nand4_1 | 10.89 |
+| `hc_aoi21_1` | Y = !((A1 & A2) \| B1) | 6 | 15.72 | sg13g2_a21oi_1 | 9.07 |
 | `hc_tap_1` | solid, fully contacted ptap1 and ntap1 | 2 | 5.24 | sg13g2_fill_2 | 3.63 |
 | `hc_fill_1` | rails and solid ring regions | 1 | 2.62 | sg13g2_fill_1 | 1.81 |
 | `hc_fill_2` | rails and rings | 2 | 5.24 | sg13g2_fill_2 | 3.63 |
 | `hc_fill_4` | rails and rings | 4 | 10.48 | sg13g2_fill_4 | 7.26 |
 
-The areas are the `area_um2` figures of the signoff run inside the clean-clone CI run at commit a256b5a (see `reports/ci_timing.md`). The kit's areas are the sizes in its LEF.
+The areas are the LEF sizes that `python -m hullcheck report` writes into `reports/cells.md`, which names the build that made it, with each cell's least width and solver figures. The kit's areas are the sizes in its LEF.
+
+A placement solver (OR-Tools CP-SAT) orders and flips the fingers of each row, sharing diffusion where it can, and a grid router joins the nets in Metal1. After a change to one cell, `make cells ONLY=NAME` rebuilds that cell and the library file. Adding a cell takes its two sources, its name in `signoff/hullcheck.toml` and its use in `flow/block.v`. The block flow and the GDS merge find the cells in `cells/`.
 
 ## The decks
 
@@ -57,6 +61,7 @@ The limits are in `decks/limits.toml`. `make decks` checks the library, and `mak
 | `python -m hullcheck lef` | writes `build/lef` from the GDS alone |
 | `python -m hullcheck verilog` | writes the functional models into `build/verilog` |
 | `python -m hullcheck kit-lvs` | runs the kit's LVS deck, flat, on each cell against its schematic, one run folder a cell |
+| `python -m hullcheck report` | writes `reports/cells.md` from the built placement reports and LEF |
 | `python -m hullcheck check` | runs the three decks (above) |
 
 Each command exits 2 with a message on a missing or unreadable source.

@@ -7,7 +7,7 @@ CONFIG := signoff/hullcheck.toml
 # Make the environment only for the default PYTHON. An interpreter given on the command line is used as it is.
 ENVIRONMENT := $(if $(filter .venv/bin/python,$(PYTHON)),.venv/requirements.stamp)
 
-.PHONY: all cells verilog views extract kit-lvs decks cases block pytest signoff test clean
+.PHONY: all cells verilog views extract kit-extract liberty kit-lvs decks cases block pytest signoff test clean
 
 all: cells verilog kit-lvs decks block
 
@@ -24,18 +24,32 @@ cells: $(ENVIRONMENT)
 	$(PYTHON) -m hullcheck cells --out $(BUILD) $(if $(ONLY),--cell $(ONLY))
 	$(PYTHON) -m hullcheck lef --gds $(BUILD)/gds --out $(BUILD)/lef $(if $(ONLY),--cell $(ONLY))
 
-verilog: $(ENVIRONMENT)
+# functional models with their delays from the tt Liberty
+verilog: $(ENVIRONMENT) liberty
 	@echo "make: $@ at $$(date +%T)"
-	$(PYTHON) -m hullcheck verilog --out $(BUILD)/verilog
+	$(PYTHON) -m hullcheck verilog --out $(BUILD)/verilog --liberty $(BUILD)/lib/hullcheck_tt.lib
 
 # Copy rebuilt views over the committed ones after a deliberate change
 views: cells verilog
+	mkdir -p lib
 	cp $(BUILD)/lef/*.lef lef/
 	cp $(BUILD)/verilog/*.v verilog/
+	cp $(BUILD)/lib/*.lib lib/
 
 extract: cells
 	@echo "make: $@ at $$(date +%T)"
 	signoff extract $(CONFIG)
+
+# the nearest kit gates, extracted the same way, for the comparison's check
+kit-extract: $(ENVIRONMENT)
+	@echo "make: $@ at $$(date +%T)"
+	signoff extract $(CONFIG) sg13g2_inv_1 sg13g2_nand4_1 sg13g2_a21oi_1 --to $(BUILD)/extracted/kit \
+		--out $(BUILD)/signoff/kit_extract
+
+# Liberty of every corner from the extracted netlists
+liberty: $(ENVIRONMENT) extract
+	@echo "make: $@ at $$(date +%T)"
+	$(PYTHON) -m hullcheck characterize --out $(BUILD)/lib --jobs $(JOBS)
 
 kit-lvs: $(ENVIRONMENT) cells
 	@echo "make: $@ at $$(date +%T)"
@@ -54,23 +68,26 @@ cases: $(ENVIRONMENT)
 	[ $$status -le 1 ] || { echo "make: a deck could not run on the cases"; exit $$status; }
 
 # the routed block of every row cell, from the rebuilt LEF and GDS
-block: $(ENVIRONMENT) cells
+block: $(ENVIRONMENT) cells liberty
 	@echo "make: $@ at $$(date +%T)"
 	mkdir -p $(BUILD)/block
 	@status=0; env BLOCK_OUT=$(BUILD)/block BLOCK_LEF=$(BUILD)/lef time -v -o $(BUILD)/block/flow.time \
 		openroad -exit -no_init flow/block.tcl > $(BUILD)/block/flow.out 2>&1 || status=$$?; \
 	grep -E "^block:|DRT-0199|IFP-0001|DPL-0001|TAP-000" $(BUILD)/block/flow.out; \
 	grep -E "Elapsed|Maximum resident" $(BUILD)/block/flow.time; exit $$status
+	env BLOCK_OUT=$(BUILD)/block BLOCK_LIBERTY=$(BUILD)/lib/hullcheck_tt.lib sta -exit flow/sta.tcl \
+		> $(BUILD)/block/sta.rpt 2>&1 || { cat $(BUILD)/block/sta.rpt; exit 1; }
+	@grep -E "^worst slack" $(BUILD)/block/sta.rpt
 	$(PYTHON) -m hullcheck.rows $(BUILD)/block/hc_block.def $(BUILD)/lef
 	$(PYTHON) flow/def2gds.py $(BUILD)/block/hc_block.def $(BUILD)/lef $(BUILD)/gds $(BUILD)/block/hc_block.gds
 	$(PYTHON) -m hullcheck check $(BUILD)/block/hc_block.gds --work $(BUILD)/check/block --report $(BUILD)/check/block.lyrdb
 
-pytest: $(ENVIRONMENT) cells verilog extract block
+pytest: $(ENVIRONMENT) cells liberty verilog extract kit-extract block
 	@echo "make: $@ at $$(date +%T)"
 	$(PYTHON) -m pytest -q -rA tests
 
 # signoff's exit code is the verdict: FAIL and ERROR are non-zero, OPEN is zero
-signoff: cells verilog block
+signoff: cells liberty verilog block
 	@echo "make: $@ at $$(date +%T)"
 	@status=0; signoff run $(CONFIG) || status=$$?; \
 	echo "pending items (signoff/pending):"; cat signoff/pending; exit $$status

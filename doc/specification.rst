@@ -405,10 +405,40 @@ Corners
      - planned, added with the remaining cells
 
 The project's testbenches and the critical-charge study run at each corner.
-Liberty is written for each corner (*planned*) with the thresholds and the
-7 x 7 index grids of the sg13g2_stdcell Liberty. An arc whose delay depends
-on its side inputs gets one ``when`` table for each side state, with the
-slowest as the default table, and constraints use a 4 x 4 grid.
+
+Liberty and Verilog delays
+~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+``python -m hullcheck characterize`` writes ``hullcheck_tt.lib`` and
+``hullcheck_ss.lib`` from the netlists that ``signoff extract`` writes, with
+the kit's models of the corner. The thresholds (50 % for delay, 20 to 80 %
+for transition) and the 7 x 7 index grids are those of the sg13g2_stdcell
+Liberty of the same corner, and the input is a straight ramp whose 20 to
+80 % time is the index. Each transient drives one input up and then down
+with the other inputs held in one side state, and measures both output
+edges, the supply charge of each and the input's charge. An arc whose delay
+depends on its side inputs gets one ``when`` table for each side state, and
+its default table takes, at each grid point and edge, the state with the
+longest delay. Internal energy is the supply energy less leakage and, for a
+rising output, the load's C VDD^2. Pin capacitance is the input's charge
+over the swing at a slew of 0.0966 ns and a load of 0.0234 pF. Leakage is
+taken in every input state, and the cell's figure is their mean. Every
+measurement must parse and every output must settle within 10 % of its rail
+before the next edge and by the end, or the characteriser stops with exit 2
+and names the cell. Each arc runs in a deck of its own, one ngspice thread
+each, decks side by side up to the core count. Constraints (a 4 x 4 grid)
+come with the DCVSL cells.
+
+The Verilog ``specify`` delays are the rise and fall entries of the default
+tables of the tt Liberty at a slew of 0.0966 ns and a load of 0.0234 pF.
+
+``python -m hullcheck compare`` writes ``reports/kit_comparison.md``: each
+logic cell beside its nearest kit gate at each corner, from the project's
+Liberty and the kit's, at the same point. Each kit gate's layout, extracted
+by signoff, is also run through the project's own bench at that point. The
+kit's tables are slower than that bench on the kit's own layout, by 4 to
+13 %, so the 5 % check of a kit figure is a listed miss, and the bench rows
+are the fair comparison of delay.
 
 Rule decks
 ----------

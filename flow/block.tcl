@@ -92,6 +92,16 @@ set report [file join $out route_drc.rpt]
 if {[file exists $report] && [file size $report] > 0} {
     fail "the detailed router left violations (see $report)"
 }
+# Parasitics of the routed wires, for timing with the project's Liberty
+if {![info exists ::env(FLOW_HOME)]} {
+    fail "FLOW_HOME is not set, so the parasitics rules of the platform cannot be found"
+}
+set rcx_rules [file join $::env(FLOW_HOME) platforms ihp-sg13g2 IHP_rcx_patterns.rules]
+need_file $rcx_rules "parasitics rules"
+define_process_corner -ext_model_index 0 X
+extract_parasitics -ext_model_file $rcx_rules
+write_spef [file join $out hc_block.spef]
+
 write_db [file join $out hc_block.odb]
 write_def [file join $out hc_block.def]
 write_verilog [file join $out hc_block.v]

@@ -6,7 +6,8 @@ import sys
 import time
 from pathlib import Path
 
-from . import kitlvs, lef, report, sources, verilog
+from . import kitlvs, lef, libread, report, sources, verilog
+from .characterize import bench as characterize_bench
 from .layout import draw, place, route
 
 
@@ -50,8 +51,12 @@ def build_lef(arguments):
 
 
 def build_verilog(arguments):
+    try:
+        library = libread.read(arguments.liberty)
+    except libread.LibertyReadError as error:
+        raise verilog.VerilogError(str(error)) from None
     for cell in select(arguments):
-        verilog.write(cell, arguments.out)
+        verilog.write(cell, arguments.out, library)
         print(f"verilog {cell.name}", flush=True)
     return 0
 
@@ -64,6 +69,32 @@ def kit_lvs(arguments):
         print(f"kit lvs: {len(failed)} of {len(results)} cells do not match: {', '.join(failed)}")
         return 1
     print(f"kit lvs: all {len(results)} cells match")
+    return 0
+
+
+def build_liberty(arguments):
+    from . import characterize
+    try:
+        paths = characterize.characterize(arguments.cells, arguments.netlists, arguments.lef, arguments.out,
+                                          arguments.jobs)
+    except characterize.ERRORS as error:
+        print(f"error: {error}", file=sys.stderr)
+        return 2
+    for path in paths:
+        print(f"liberty: wrote {path}", flush=True)
+    return 0
+
+
+def build_comparison(arguments):
+    from . import compare
+    try:
+        text = compare.comparison(arguments.cells, arguments.lef, arguments.liberty, report.commit(),
+                                  arguments.kit_netlists, arguments.work)
+    except (compare.CompareError, characterize_bench.BenchError, libread.LibertyReadError) as error:
+        print(f"error: {error}", file=sys.stderr)
+        return 2
+    Path(arguments.out).write_text(text)
+    print(f"compare: wrote {arguments.out}", flush=True)
     return 0
 
 
@@ -104,9 +135,26 @@ def main(argv=None):
         command.add_argument("--out", default=default_out)
         if name in ("lef", "kit-lvs"):
             command.add_argument("--gds", default="build/gds")
+        if name == "verilog":
+            command.add_argument("--liberty", default="build/lib/hullcheck_tt.lib")
         if name == "kit-lvs":
             command.add_argument("--jobs", type=int, default=len(os.sched_getaffinity(0)))
         command.set_defaults(function=function)
+    command = commands.add_parser("characterize")
+    command.add_argument("--cells", default="cells", help="folder of cell sources")
+    command.add_argument("--netlists", default="build/extracted")
+    command.add_argument("--lef", default="build/lef")
+    command.add_argument("--out", default="build/lib")
+    command.add_argument("--jobs", type=int, default=len(os.sched_getaffinity(0)))
+    command.set_defaults(function=build_liberty)
+    command = commands.add_parser("compare")
+    command.add_argument("--cells", default="cells", help="folder of cell sources")
+    command.add_argument("--lef", default="lef")
+    command.add_argument("--liberty", default="build/lib")
+    command.add_argument("--kit-netlists", default="build/extracted/kit")
+    command.add_argument("--work", default="build/compare")
+    command.add_argument("--out", default="reports/kit_comparison.md")
+    command.set_defaults(function=build_comparison)
     command = commands.add_parser("report")
     command.add_argument("--cells", default="cells", help="folder of cell sources")
     command.add_argument("--build", default="build")
@@ -117,7 +165,8 @@ def main(argv=None):
     try:
         return arguments.function(arguments)
     except (sources.SourceError, place.PlacementError, draw.DrawError, lef.LefError,
-            verilog.VerilogError, kitlvs.KitLvsError, report.ReportError, route.RoutingError) as error:
+            verilog.VerilogError, kitlvs.KitLvsError, report.ReportError, route.RoutingError,
+            libread.LibertyReadError) as error:
         print(f"error: {error}", file=sys.stderr)
         return 2
 

@@ -13,7 +13,7 @@ make        # build every cell (GDS, LEF, Verilog), compare each with its schema
 make test   # the above, then pytest, the extraction, and a whole signoff run
 ```
 
-Everything is built into `build/`, which is never committed. `lef/` and `verilog/` hold the committed views, and signoff compares them with the rebuilt ones. After a deliberate change of a cell, `make views` copies the rebuilt views over the committed ones.
+Everything is built into `build/`, which is never committed. `lef/`, `lib/` and `verilog/` hold the committed views, and signoff compares them with the rebuilt ones. The Liberty of each corner is characterised in ngspice from the netlists that `signoff extract` writes, and the Verilog delays are taken from the tt Liberty. After a deliberate change of a cell, `make views` copies the rebuilt views over the committed ones.
 
 ## Sign-off
 
@@ -51,7 +51,7 @@ The limits are in `decks/limits.toml`. `make decks` checks the library, and `mak
 
 ## The routed block
 
-`make block` places and routes `hc_block` (`flow/block.v`), a block that uses every row cell, with OpenROAD (`flow/block.tcl`), checks that every row is filled and tapped (`python -m hullcheck.rows`), merges the routed DEF with the cells' GDS (`flow/def2gds.py`) and runs the decks on the result. signoff's `routed` check holds the block's GDS to the kit's DRC and LVS. Everything is written to `build/block`.
+`make block` places and routes `hc_block` (`flow/block.v`), a block that uses every row cell, with OpenROAD (`flow/block.tcl`), extracts the parasitics of the routed wires, times the block with OpenSTA, the tt Liberty and the constraints of `flow/block.sdc` (`flow/sta.tcl`, report in `build/block/sta.rpt`), checks that every row is filled and tapped (`python -m hullcheck.rows`), merges the routed DEF with the cells' GDS (`flow/def2gds.py`) and runs the decks on the result. The block holds no register, so a virtual clock of 2 ns times its inputs and outputs. signoff's `routed` check holds the block's GDS to the kit's DRC and LVS. Everything is written to `build/block`.
 
 ## Command line
 
@@ -62,6 +62,8 @@ The limits are in `decks/limits.toml`. `make decks` checks the library, and `mak
 | `python -m hullcheck verilog` | writes the functional models into `build/verilog` |
 | `python -m hullcheck kit-lvs` | runs the kit's LVS deck, flat, on each cell against its schematic, one run folder a cell |
 | `python -m hullcheck report` | writes `reports/cells.md` from the built placement reports and LEF |
+| `python -m hullcheck characterize` | writes the Liberty of each corner into `build/lib` from the extracted netlists |
+| `python -m hullcheck compare` | writes `reports/kit_comparison.md` from the Liberty and the kit's |
 | `python -m hullcheck check` | runs the three decks (above) |
 
 Each command exits 2 with a message on a missing or unreadable source.

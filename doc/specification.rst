@@ -633,10 +633,17 @@ flipped rows, lays the tracks of the row, puts ``hc_tap_1`` at both ends of
 each row and at most 20 um apart, draws Metal1 rails along the rows with
 Metal4 straps as the supply pins, places the cells, fills each gap with
 ``hc_fill_*`` cells before routing and routes with the detailed router. It
-stops when an input is missing or when the router leaves a violation.
+stops when an input is missing or when the router leaves a violation. The
+parasitics of the routed wires are extracted with the platform's rules and
+written as SPEF, and OpenSTA times the block with the tt Liberty and
+``flow/block.sdc``, a virtual clock of 2 ns with input and output delays,
+because the block holds no register.
 ``hullcheck.rows`` then holds every row to no unfilled site, a tap at both
 ends and no site more than 20 um from a tap. ``flow/def2gds.py`` merges the
-routed DEF with the cells' GDS, the decks run on the result, and signoff's
+routed DEF with the cells' GDS and stretches along Metal2 each Metal2 pad
+that the detailed router leaves under M2.d (0.144 um2) where it stacks Via1
+and Via2, after checking M2.b to every other piece (a pad with no room fails
+the merge), the decks run on the result, and signoff's
 ``routed`` check holds it to DRC and LVS. In the next release the block
 grows into an asynchronous FIFO stage after Design of an Asynchronous Library
 and an Interface for Heterogeneous Systems (section III) and the dual-rail,

@@ -1,8 +1,8 @@
 // hullcheck test block: every row logic cell of the library
-module hc_block (a, y, z, w);
+module hc_block (a, y, z);
   input  [3:0] a;
   output [3:0] y;
-  output z, w;
+  output z;
 
   wire [3:0] s1, s2, s3, s4;
   wire all_high;
@@ -35,5 +35,4 @@ module hc_block (a, y, z, w);
   // the stage outputs meet again in a NAND4 and an AOI21
   hc_nand4_1 u_nand (.A(s2[0]), .B(s2[1]), .C(s2[2]), .D(s2[3]), .Y(all_high));
   hc_aoi21_1 u_aoi (.A1(s3[0]), .A2(s3[1]), .B1(all_high), .Y(z));
-  hc_inv_1 u_low (.A(all_high), .Y(w));
 endmodule

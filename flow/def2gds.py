@@ -15,6 +15,41 @@ def fail(message):
     sys.exit(1)
 
 
+METAL2 = (10, 0)
+METAL2_AREA = 0.144            # M2.d, um2
+METAL2_SPACE = 0.21            # M2.b, um
+GRID = 0.005
+
+
+def grow_metal2_pads(layout, top):
+    """Stretch each Metal2 piece under the least area along the Metal2 direction (vertical), keeping
+    M2.b to every other piece; a piece that cannot grow so fails the merge."""
+    dbu = layout.dbu
+    index = layout.find_layer(*METAL2)
+    if index is None:
+        return 0
+    metal = db.Region(top.begin_shapes_rec(index)).merged()
+    least = METAL2_AREA / dbu / dbu
+    patches = db.Region()
+    for polygon in metal.each():
+        if polygon.area() >= least:
+            continue
+        box = polygon.bbox()
+        step = int(round(GRID / dbu))
+        height = -(-int(least // box.width() + 1) // step) * step
+        grow = max(0, (height - box.height() + 1) // 2)
+        grow = -(-grow // step) * step
+        patch = db.Box(box.left, box.bottom - grow, box.right, box.top + grow)
+        others = metal - db.Region(polygon)
+        if not others.interacting(db.Region(patch).sized(int(round(METAL2_SPACE / dbu)) - 1)).is_empty():
+            fail(f"a Metal2 pad at ({box.center().x * dbu:.3f}, {box.center().y * dbu:.3f}) under M2.d "
+                 "has no room to grow")
+        patches.insert(patch)
+    if not patches.is_empty():
+        top.shapes(index).insert(patches)
+    return patches.count()
+
+
 def main(argv):
     if len(argv) != 4:
         fail("usage: def2gds.py DEF LEF_FOLDER GDS_FOLDER OUT.gds")
@@ -61,6 +96,11 @@ def main(argv):
         cell = block.cell(name)
         if cell is not None and cell.bbox().empty():
             fail(f"{name} has no geometry in the block")
+
+    # grow the Metal2 pads of stacked Via1 and Via2 that the detailed router leaves under M2.d
+    grown = grow_metal2_pads(block, top[0])
+    if grown:
+        print(f"def2gds: grew {grown} Metal2 pads to the least area")
 
     out.parent.mkdir(parents=True, exist_ok=True)
     save = db.SaveLayoutOptions()

@@ -88,3 +88,38 @@ def test_flow_stops_without_lef(root, tmp_path):
     assert result.returncode != 0
     output = result.stdout + result.stderr
     assert "block: site LEF" in output and "is missing" in output
+
+
+def load_def2gds(root):
+    import importlib.util
+    spec = importlib.util.spec_from_file_location("def2gds", root / "flow" / "def2gds.py")
+    module = importlib.util.module_from_spec(spec)
+    spec.loader.exec_module(module)
+    return module
+
+
+def metal2_layout(*boxes):
+    import klayout.db as db
+    layout = db.Layout()
+    layout.dbu = 0.001
+    top = layout.create_cell("probe")
+    for box in boxes:
+        top.shapes(layout.layer(10, 0)).insert(db.Box(*box))
+    return layout, top
+
+
+def test_small_metal2_pad_grows_to_the_least_area(root):
+    def2gds = load_def2gds(root)
+    layout, top = metal2_layout((0, 0, 210, 290), (2000, 0, 2210, 1000))
+    assert def2gds.grow_metal2_pads(layout, top) == 1
+    import klayout.db as db
+    pieces = sorted(polygon.area() for polygon in db.Region(top.shapes(layout.layer(10, 0))).merged().each())
+    print(pieces)
+    assert pieces[0] >= 144000 and pieces[0] < 150000
+
+
+def test_small_metal2_pad_without_room_fails(root):
+    def2gds = load_def2gds(root)
+    layout, top = metal2_layout((0, 0, 210, 290), (0, 500, 210, 1500))
+    with pytest.raises(SystemExit):
+        def2gds.grow_metal2_pads(layout, top)

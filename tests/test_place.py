@@ -109,3 +109,48 @@ def test_unequal_spacings_in_both_orders(root):
     print(f"smallest sensitive spacing: {first} and {second} um")
     assert first == second
     assert first >= 1.0
+
+
+def brute_least(members, contacted):
+    """The least row width in sites over every order and orientation, for a check of the bound."""
+    import itertools
+    import math
+    best = None
+    for order in itertools.permutations(members):
+        for flips in itertools.product((False, True), repeat=len(order)):
+            span = 0.0
+            for index in range(1, len(order)):
+                before, after = order[index - 1], order[index]
+                right = before.source if flips[index - 1] else before.drain
+                left = after.drain if flips[index] else after.source
+                if right != left:
+                    span += ROW.break_pitch
+                else:
+                    span += ROW.contacted_pitch if right in contacted else ROW.uncontacted_pitch
+            sites = math.ceil(round((span + 2 * ROW.first_gate) / ROW.site_width, 6))
+            best = sites if best is None else min(best, sites)
+    return best
+
+
+@pytest.mark.parametrize("name", ["hc_inv_1", "hc_nand4_1", "hc_aoi21_1", "stack_shared", "stack_apart"])
+def test_row_bound_equals_every_order(cells, name):
+    cell = stack(name == "stack_shared") if name.startswith("stack") else cells[name]
+    fingers = place.fingers_of(cell)
+    contacted = place.contact_needed(cell, fingers)
+    for kind in ("nmos", "pmos"):
+        members = [finger for finger in fingers if finger.type == kind]
+        bound, order = place.row_bound(members, contacted)
+        brute = brute_least(members, contacted)
+        print(f"{name} {kind}: bound {bound}, every order {brute}, order {order}")
+        assert bound == brute
+        assert sorted(number for number, _ in order) == list(range(len(members)))
+
+
+def test_row_bound_with_four_odd_nets(root):
+    cell = groups_cell(root, ["far", "near"])
+    fingers = place.fingers_of(cell)
+    contacted = place.contact_needed(cell, fingers)
+    bound, order = place.row_bound(fingers, contacted)
+    brute = brute_least(fingers, contacted)
+    print(f"four PMOS on VDD with four odd nets: bound {bound}, every order {brute}")
+    assert bound == brute == 8

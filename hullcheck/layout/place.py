@@ -1,5 +1,6 @@
 # Device placement
 
+import math
 from dataclasses import dataclass, field
 
 from ortools.sat.python import cp_model
@@ -100,14 +101,13 @@ def _solver():
 
 
 class _Model:
-    """Slots, orientations and diffusion sharing of both rows, at a width that is a variable or fixed."""
+    """Slots, orientations and diffusion sharing of both rows, at a fixed width."""
 
-    def __init__(self, cell, fingers, sites=None, max_sites=64):
+    def __init__(self, cell, fingers, sites):
         self.model = cp_model.CpModel()
         self.cell = cell
         self.contacted = contact_needed(cell, fingers)
-        least = max(1, len(cell.inputs) + len(cell.outputs) + 2)
-        self.sites = self.model.NewIntVar(least, max_sites, "sites") if sites is None else sites
+        self.sites = sites
         self.rows = {}
         for kind in ("nmos", "pmos"):
             members = [finger for finger in fingers if finger.type == kind]
@@ -230,6 +230,91 @@ class _Model:
         return x - half - reach, x - half
 
 
+def row_bound(members, contacted):
+    """The least width in sites of one row, and an order that reaches it.
+
+    Each finger is an edge between its two diffusion nets, and a row is a chain of trails through that
+    graph, joined by diffusion breaks. A connected part with k odd nets needs max(1, k / 2) trails
+    (Euler), and a trail passes each net that it meets inside at that net's gate pitch. Each part is
+    walked by Hierholzer's method, with its odd nets but two paired by extra edges at which the walk is
+    then cut; a part with no odd net is opened at a net of the larger pitch.
+    """
+    edges = [(finger.source, finger.drain) for finger in members]
+    adjacent = {}
+    for number, (a, b) in enumerate(edges):
+        adjacent.setdefault(a, []).append(number)
+        adjacent.setdefault(b, []).append(number)
+
+    def pitch(net):
+        return ROW.uncontacted_pitch if net not in contacted else ROW.contacted_pitch
+
+    trails, seen = [], set()
+    for first in range(len(edges)):
+        if first in seen:
+            continue
+        part, stack = set(), [edges[first][0]]
+        while stack:
+            net = stack.pop()
+            if net in part:
+                continue
+            part.add(net)
+            stack += [other for number in adjacent[net] for other in edges[number]]
+        numbers = sorted({number for net in part for number in adjacent[net]})
+        seen.update(numbers)
+        odd = sorted(net for net in part if len(adjacent[net]) % 2)
+        links = {number: edges[number] for number in numbers}
+        for index in range(2, len(odd), 2):
+            links[("extra", index)] = (odd[index], odd[index + 1])
+        begin = odd[0] if odd else max(sorted(part), key=pitch)
+        walk = _walk(begin, links)
+        trail = []
+        for number, flipped in walk:
+            if isinstance(number, tuple):
+                trails.append(trail)
+                trail = []
+            else:
+                trail.append((number, flipped))
+        trails.append(trail)
+
+    # gate centres from the first to the last, then the margins on both sides
+    span, order = 0.0, []
+    for index, trail in enumerate(trail for trail in trails if trail):
+        if index:
+            span += ROW.break_pitch
+        for position, (number, flipped) in enumerate(trail):
+            if position:
+                left = edges[number][1] if flipped else edges[number][0]
+                span += pitch(left)
+            order.append((number, flipped))
+    width = span + 2 * ROW.first_gate
+    return math.ceil(round(width / ROW.site_width, 6)), order
+
+
+def _walk(begin, links):
+    """Hierholzer's walk over every link from one net: (link, flipped) in order, flipped when a link is
+    walked from its second net to its first."""
+    touching = {}
+    for key, (a, b) in links.items():
+        touching.setdefault(a, []).append(key)
+        touching.setdefault(b, []).append(key)
+    unused = set(links)
+    stack, path = [(begin, None)], []
+    while stack:
+        net, via = stack[-1]
+        free = [key for key in touching[net] if key in unused]
+        if free:
+            key = free[0]
+            unused.discard(key)
+            a, b = links[key]
+            stack.append((b if a == net else a, (key, a != net)))
+        else:
+            stack.pop()
+            if via is not None:
+                path.append(via)
+    path.reverse()
+    return path
+
+
 def _sensitive_pairs(cell):
     pairs = []
     for group in cell.sensitive:
@@ -271,14 +356,16 @@ def least_sites(cell):
 
 
 def _least(cell):
+    """The least width and the conflicts spent on it: none, because the bound of each row is exact and
+    its order reaches it (see row_bound)."""
     fingers = fingers_of(cell)
-    built = _Model(cell, fingers)
-    built.model.Minimize(built.sites)
-    solver = _solver()
-    status = solver.Solve(built.model)
-    if status != cp_model.OPTIMAL:
-        raise PlacementError(f"{cell.name}: the least width was not proved ({solver.StatusName(status)})")
-    return int(solver.Value(built.sites)), solver.NumConflicts()
+    contacted = contact_needed(cell, fingers)
+    least = max(1, len(cell.inputs) + len(cell.outputs) + 2)
+    for kind in ("nmos", "pmos"):
+        members = [finger for finger in fingers if finger.type == kind]
+        if members:
+            least = max(least, row_bound(members, contacted)[0])
+    return least, 0
 
 
 def place(cell, excluded=()):

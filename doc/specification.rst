@@ -271,10 +271,15 @@ diffusions are 1.02 um apart (Act.b), and a gate centre lies at least
 0.765 um from the cell side. These pitches are derived in
 ``hullcheck/row.py`` from the rule values.
 
-The solver works in stages, each earlier result fixed. It first proves the
-least width in sites, which is at least the number of pins plus two because
-a pin's Via1 landing cannot sit on an edge track. The cell's fixed width may
-be at most one site above it. In a cell with sensitive pairs the
+The least width in sites is found before the solver runs. Each finger is an
+edge between its two diffusion nets, and a row is a chain of trails through
+that graph joined by diffusion breaks. A connected part with k odd nets needs
+max(1, k / 2) trails (Euler), and a trail passes each net inside it at that
+net's gate pitch, so the least width of a row is exact, and a walk by
+Hierholzer's method reaches it. The cell is also at least as many sites as
+it has pins plus two, because a pin's Via1 landing cannot sit on an edge
+track. The cell's fixed width may be at most one site above the least. The
+solver then works in stages, each earlier result fixed. In a cell with sensitive pairs the
 specification's spacing is a hard constraint and the largest smallest
 spacing is the objective, measured between every source or drain region of
 the two nets, the deck's own definition. Last, the spread of each net's

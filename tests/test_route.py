@@ -38,7 +38,8 @@ def test_pin_without_room_is_named():
 
 
 def test_pins_take_tracks_of_their_own():
-    terminals = RAILS + [route.Terminal("A", places=[(720, 2100)]), route.Terminal("B", places=[(1200, 2100)])]
+    # both contacts lie under the same Metal2 track, which only one pin may take
+    terminals = RAILS + [route.Terminal("A", places=[(720, 1260)]), route.Terminal("B", places=[(720, 4200)])]
     routes = route.route("probe", WIDTH, terminals, ["A", "B"], COLUMNS, ROWS)
     print(routes.pins)
     xs = {(box[0] + box[2]) // 2 for box in routes.pins.values()}

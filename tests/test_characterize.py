@@ -149,7 +149,7 @@ def test_inverter_delay_against_a_second_simulation(root, tmp_path):
     result = subprocess.run(["ngspice", "-b", "deck.sp"], cwd=tmp_path, capture_output=True, text=True,
                             env=dict(os.environ, PDK="ihp-sg13g2"), timeout=120)
     values = dict(re.findall(r"^(tp\w\w)\s*=\s*([-0-9.e+]+)", result.stdout, re.M))
-    timing = libread.timing(libread.cell(libread.read(root / "lib" / "hullcheck_tt.lib"), "hc_inv_1"), "Y", "A")
+    timing = libread.timing(libread.cell(libread.read(root / "build" / "lib" / "hullcheck_tt.lib"), "hc_inv_1"), "Y", "A")
     rise = libread.lookup(timing, "cell_rise", verilog.SPECIFY_SLEW, verilog.SPECIFY_LOAD)
     fall = libread.lookup(timing, "cell_fall", verilog.SPECIFY_SLEW, verilog.SPECIFY_LOAD)
     print(f"second simulation: rise {values.get('tplh')}, fall {values.get('tphl')}; Liberty {rise}, {fall} ns")

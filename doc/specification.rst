@@ -295,10 +295,15 @@ Metal1 comes within 0.12 um of a cell side. A diffusion takes a contact at
 each of its places that the net's Metal1 covers, and at least one. Each pin
 covers two Via1 landing points on a Metal2 track of its own. Nets are routed
 as trees of shortest paths and routed again, with the cost of contested
-nodes raised, for at most 40 rounds. If no round is free of conflicts, the
+nodes raised, for at most 40 rounds. When no round is free of conflicts in
+Metal1 alone, the nets are routed again with Metal2 (0.20 um, vertical, on
+the Metal2 tracks) and Via1 at the crossings of the Metal1 tracks, with
+Metal2 kept off every pin's track and each Metal2 piece stretched along its
+track to M2.d (0.144 um2). The cell's Metal2 goes into its LEF as an
+obstruction, and no cell of the library needs it yet. If that fails too, the
 next best placement is tried, up to 12. A cell that none of them routes
-fails the build, and the message names the nets that clash. The router uses
-Metal1 only. CP-SAT was tried first on the same grid and was given up: on
+fails the build, and the message names the nets that clash. CP-SAT was tried
+first on the same grid and was given up: on
 the first placement of ``hc_aoi21_1`` it found no route within 20,000
 conflicts (16 s with the linear relaxation off), nor within 100 s with it
 on.

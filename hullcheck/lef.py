@@ -103,11 +103,16 @@ def macro_lef(gds, cell):
             lines.append("        RECT " + " ".join(number(v * dbu) for v in
                                                    (box.left, box.bottom, box.right, box.top)) + " ;")
         lines += ["    END", f"  END {port}"]
-    if not obstruction.is_empty():
-        lines += ["  OBS", "    LAYER Metal1 ;"]
-        for box in rectangles(obstruction):
-            lines.append("      RECT " + " ".join(number(v * dbu) for v in
-                                                 (box.left, box.bottom, box.right, box.top)) + " ;")
+    metal2 = db.Region(top.begin_shapes_rec(layer("Metal2"))) if layer("Metal2") is not None else db.Region()
+    if not obstruction.is_empty() or not metal2.is_empty():
+        lines.append("  OBS")
+        for name, region in (("Metal1", obstruction), ("Metal2", metal2.merged())):
+            if region.is_empty():
+                continue
+            lines.append(f"    LAYER {name} ;")
+            for box in rectangles(region):
+                lines.append("      RECT " + " ".join(number(v * dbu) for v in
+                                                     (box.left, box.bottom, box.right, box.top)) + " ;")
         lines.append("  END")
     lines += [f"END {cell.name}", "", "END LIBRARY", ""]
     return "\n".join(lines)

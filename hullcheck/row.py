@@ -13,6 +13,7 @@ RULES = {
     "pSD.d": 0.18, "pSD.d1": 0.03, "pSD.i": 0.30, "pSD.j": 0.30,
     "NW.a": 0.62, "NW.b": 0.62, "NW.e": 0.24, "NW.f": 0.24,
     "M1.a": 0.16, "M1.b": 0.18, "M1.c1": 0.05, "M1.d": 0.09, "M1.e": 0.22,
+    "M2.a": 0.20, "M2.b": 0.21, "M2.d": 0.144,
     "V1.a": 0.19, "V1.c1": 0.05,
     "LU.d": 6.0,
 }
@@ -20,7 +21,7 @@ RULES = {
 # Kit layers (layer, datatype)
 LAYERS = {
     "Activ": (1, 0), "GatPoly": (5, 0), "Cont": (6, 0),
-    "Metal1": (8, 0), "Metal1.pin": (8, 2), "Metal1.text": (8, 25),
+    "Metal1": (8, 0), "Metal1.pin": (8, 2), "Metal1.text": (8, 25), "Metal2": (10, 0),
     "pSD": (14, 0), "Via1": (19, 0), "NWell": (31, 0), "Substrate": (40, 0),
     "TEXT": (63, 0), "prBoundary": (189, 4),
 }

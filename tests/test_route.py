@@ -23,11 +23,40 @@ def test_two_places_are_joined():
     assert region.merged().count() == 1
 
 
-def test_walled_net_is_named():
+def test_walled_net_crosses_in_metal2():
     wall = route.Terminal("W", box=(0, 2400, 1920, 2600))
     terminals = RAILS + [wall, route.Terminal("X", places=[(720, 840)]), route.Terminal("X", places=[(1200, 4620)])]
+    routes = route.route("probe", WIDTH, terminals, [], COLUMNS, ROWS)
+    print(routes.report, routes.vias, routes.metal2)
+    assert routes.report["metal2_tracks"] == 1
+    assert len(routes.vias) == 2
+    piece = routes.metal2["X"][0]
+    assert piece[1] < 2400 and piece[3] > 2600
+    assert (piece[2] - piece[0]) * (piece[3] - piece[1]) >= route.M2_AREA
+
+
+def test_enclosed_net_is_named():
+    # a contact place off the Metal1 tracks, so that no Via1 can lift it, closed in by another net
+    ring = [route.Terminal("W", box=box) for box in ((160, 640, 1280, 760), (160, 1500, 1280, 1720),
+                                                       (160, 640, 330, 1720), (1110, 640, 1280, 1720))]
+    terminals = RAILS + ring + [route.Terminal("X", places=[(720, 1180)]), route.Terminal("X", places=[(1200, 4620)])]
     with pytest.raises(route.RoutingError, match="probe: net X cannot reach all of its terminals"):
-        route.route("probe", WIDTH, terminals, [], COLUMNS, ROWS)
+        route.route("probe", WIDTH, terminals, [], COLUMNS, ROWS + [700, 1180, 1600])
+
+
+def test_short_metal2_grows_to_the_least_area():
+    routes = route.Routes(metal2={"X": [(1100, 1535, 1300, 1825)], "Y": [(1580, 0, 1780, 5000)]})
+    route._grow_metal2("probe", routes)
+    box = routes.metal2["X"][0]
+    print(box)
+    assert (box[2] - box[0]) * (box[3] - box[1]) >= route.M2_AREA
+    assert box[1] < 1535 and box[3] > 1825
+
+
+def test_short_metal2_without_room_fails():
+    routes = route.Routes(metal2={"X": [(1100, 1535, 1300, 1825)], "Y": [(1100, 1900, 1300, 3000)]})
+    with pytest.raises(route.RoutingError, match="Metal2 of net X .* has no room to grow"):
+        route._grow_metal2("probe", routes)
 
 
 def test_pin_without_room_is_named():

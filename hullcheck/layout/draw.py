@@ -198,9 +198,18 @@ def grid_lines(cell, placement):
 
 
 def draw_metal(canvas, routes):
-    """Draw the chosen contacts and each routed net in Metal1, filling its own notches under M1.b."""
+    """Draw the chosen contacts, Via1 and each routed net in Metal1 and Metal2, filling its own Metal1
+    notches under M1.b."""
     for _, x, y in routes.contacts:
         canvas.contact(x / 1000, y / 1000)
+    half = RULES["V1.a"] / 2
+    for _, x, y in routes.vias:
+        canvas.box("Via1", x / 1000 - half, y / 1000 - half, x / 1000 + half, y / 1000 + half)
+    for net, boxes in sorted(routes.metal2.items()):
+        region = db.Region()
+        for box in boxes:
+            region.insert(db.Box(*box))
+        canvas.region("Metal2", region.merged())
     close = int(round(M1_SPACE / 2 / DBU))
     for net, boxes in sorted(routes.nets.items()):
         region = db.Region()

@@ -12,6 +12,12 @@ WIDE_SPACE = round(RULES["M1.e"] * NM)            # to the 0.44 um rails
 LANDING = round(rules.LANDING * NM)
 KEEPOUT = round(SIDE_KEEPOUT * NM)
 CAP = round(RULES["M1.c1"] * NM)                  # Metal1 end cap over a contact
+M2_WIRE = round(RULES["M2.a"] * NM)
+M2_SPACE = round(RULES["M2.b"] * NM)
+M2_AREA = round(RULES["M2.d"] * NM * NM)
+VIA = round(RULES["V1.a"] * NM)
+VIA_PAD = LANDING                                 # Via1 with the Metal1 and Metal2 end caps
+VIA_COST = 1500                                   # nm of Metal1 that one Via1 is worth
 
 
 class RoutingError(Exception):
@@ -30,6 +36,8 @@ class Terminal:
 @dataclass
 class Routes:
     nets: dict = field(default_factory=dict)      # net: Metal1 boxes, nm
+    metal2: dict = field(default_factory=dict)    # net: Metal2 boxes, nm
+    vias: list = field(default_factory=list)      # (net, x, y) Via1 centres, nm
     pins: dict = field(default_factory=dict)      # pin: box, nm
     contacts: list = field(default_factory=list)  # (net, x, y) contact centres chosen, nm
     report: dict = field(default_factory=dict)
@@ -50,7 +58,10 @@ def _box(x, y, half_x, half_y):
 
 
 class _Grid:
-    def __init__(self, width, terminals, columns, rows):
+    """Metal1 nodes on every column and row; with metal2, Metal2 nodes on the Metal2 tracks too, joined
+    to Metal1 by Via1 on the Metal1 tracks."""
+
+    def __init__(self, width, terminals, columns, rows, metal2=False):
         self.width = round(width * NM)
         self.columns = sorted(set(columns))
         self.rows = sorted(set(rows))
@@ -58,9 +69,20 @@ class _Grid:
         self.index = {node: number for number, node in enumerate(self.nodes)}
         places = {place for terminal in terminals for place in terminal.places}
         half = WIRE // 2
+        tracks = {round(ROW.m2_track(k) * NM) for k in range(round(width / ROW.site_width))}
+        via_rows = {round(ROW.m1_track(j) * NM) for j in ROW.usable_m1_tracks()}
+        self.vias = {(x, y) for x in self.columns if x in tracks for y in self.rows if y in via_rows} \
+            if metal2 else set()
 
-        # a node that may carry a contact keeps the contact's end caps clear of other nets
-        self.boxes = [_box(x, y, half, half + CAP if (x, y) in places else half) for x, y in self.nodes]
+        # a node that may carry a contact keeps the contact's end caps clear of other nets, and one that
+        # may carry a Via1 its pad
+        self.boxes = []
+        for x, y in self.nodes:
+            if (x, y) in self.vias:
+                self.boxes.append(_box(x, y, VIA_PAD // 2, VIA_PAD // 2))
+            else:
+                self.boxes.append(_box(x, y, half, half + CAP if (x, y) in places else half))
+        self.layers = [1] * len(self.nodes)
         self.edges = []
         for column in self.columns:
             for low, high in zip(self.rows, self.rows[1:]):
@@ -69,15 +91,42 @@ class _Grid:
             for left, right in zip(self.columns, self.columns[1:]):
                 self.edges.append((self.index[left, row], self.index[right, row], right - left))
 
+        # Metal2 runs along its tracks only
+        self.upper = {}
+        if metal2:
+            for x in sorted(tracks & set(self.columns)):
+                for y in self.rows:
+                    self.upper[x, y] = len(self.nodes)
+                    self.nodes.append((x, y))
+                    self.layers.append(2)
+                    cap = VIA_PAD // 2 if (x, y) in self.vias else M2_WIRE // 2
+                    self.boxes.append(_box(x, y, M2_WIRE // 2, cap))
+                for low, high in zip(self.rows, self.rows[1:]):
+                    self.edges.append((self.upper[x, low], self.upper[x, high], high - low))
+            for x, y in sorted(self.vias):
+                self.edges.append((self.index[x, y], self.upper[x, y], VIA_COST))
+
 
 def route(name, width, terminals, pins, columns, rows):
-    """Connect each net's terminals and give each pin two Via1 landing points, on one grid of Metal1.
+    """Connect each net's terminals and give each pin two Via1 landing points: in Metal1 alone where
+    that routes, else with Metal2 on the tracks that no pin takes.
 
     terminals: list of Terminal; pins: signal nets that need a pin; columns, rows: grid lines in nm.
     Nets are routed one at a time as trees of shortest paths and ripped up and routed again, with the
-    cost of each contested node raised, until no two nets come closer than M1.b.
+    cost of each contested node raised, until no two nets come closer than their spacing rule.
     """
-    grid = _Grid(width, terminals, columns, rows)
+    try:
+        return _route(name, width, terminals, pins, columns, rows, metal2=False)
+    except RoutingError as error:
+        try:
+            return _route(name, width, terminals, pins, columns, rows, metal2=True)
+        except RoutingError as again:
+            raise RoutingError(f"{error}; with Metal2: {again}") from None
+
+
+def _route(name, width, terminals, pins, columns, rows, metal2):
+    grid = _Grid(width, terminals, columns, rows, metal2)
+    layers = grid.layers
     nodes, boxes = grid.nodes, grid.boxes
     nets = sorted({terminal.net for terminal in terminals} | set(pins))
     fixed = [terminal for terminal in terminals if terminal.box is not None]
@@ -86,6 +135,10 @@ def route(name, width, terminals, pins, columns, rows):
     usable = {net: set() for net in nets}
     members = {}
     for number, (x, y) in enumerate(nodes):
+        if layers[number] == 2:
+            for net in nets:
+                usable[net].add(number)
+            continue
         owners, inside = set(), None
         for terminal in fixed:
             box = terminal.box
@@ -126,7 +179,11 @@ def route(name, width, terminals, pins, columns, rows):
                 if any(terminal.net != pin and not _apart(box, terminal.box, terminal.space) for terminal in fixed):
                     continue
                 on = [grid.index[x, y] for y in grid.rows if low <= y <= high]
-                near = [number for number in range(len(nodes)) if not _apart(boxes[number], box, SPACE)]
+                near = [number for number in range(len(nodes)) if layers[number] == 1
+                        and not _apart(boxes[number], box, SPACE)]
+
+                # no Metal2 of the cell on a pin's track, so that the block's Via1 can land there
+                near += [grid.upper[x, y] for y in grid.rows if (x, y) in grid.upper]
                 if all(number in usable[pin] for number in on):
                     options.append((x, box, on, near))
         if not options:
@@ -134,9 +191,12 @@ def route(name, width, terminals, pins, columns, rows):
         candidates[pin] = options
 
     # nodes whose Metal1 would come closer than M1.b to each node's, and those within the coupling halo
-    close = [[other for other in range(len(nodes)) if not _apart(boxes[number], boxes[other], SPACE)]
+    spacing = {1: SPACE, 2: M2_SPACE}
+    close = [[other for other in range(len(nodes)) if layers[other] == layers[number]
+              and not _apart(boxes[number], boxes[other], spacing[layers[number]])]
              for number in range(len(nodes))]
-    halo = [[other for other in range(len(nodes)) if not _apart(boxes[number], boxes[other], HALO)]
+    halo = [[other for other in range(len(nodes)) if layers[other] == layers[number] == 1
+             and not _apart(boxes[number], boxes[other], HALO)]
             for number in range(len(nodes))]
     neighbours = [[] for _ in nodes]
     for low, high, length in grid.edges:
@@ -151,9 +211,14 @@ def route(name, width, terminals, pins, columns, rows):
         nearby = [set() for _ in nodes]
         trees = {}
         taken_tracks = set()
+        metal2_tracks = set()
         for net in _order(nets, terminals, candidates):
-            tree = _grow(net, terminals, members, candidates.get(net), taken_tracks, usable[net], neighbours,
-                         close, presence, nearby, history, pressure)
+            blocked = {grid.upper[x, y] for x in taken_tracks for y in grid.rows if (x, y) in grid.upper}
+            options = [option for option in candidates.get(net, []) if option[0] not in metal2_tracks]
+            if net in candidates and not options:
+                raise RoutingError(f"{name}: every place of pin {net} lies on a track that Metal2 takes")
+            tree = _grow(net, terminals, members, options, taken_tracks, usable[net] - blocked, neighbours,
+                         close, presence, nearby, history, pressure, grid)
             if tree is None:
                 raise RoutingError(f"{name}: net {net} cannot reach all of its terminals on the grid")
             trees[net] = tree
@@ -165,6 +230,7 @@ def route(name, width, terminals, pins, columns, rows):
                         nearby[other].add(net)
             if tree["pin"] is not None:
                 taken_tracks.add(tree["pin"][0])
+            metal2_tracks |= {nodes[number][0] for number in tree["nodes"] if layers[number] == 2}
 
         # contested nodes: used by one net and within M1.b of another's Metal1
         contested = set()
@@ -188,10 +254,23 @@ def route(name, width, terminals, pins, columns, rows):
     for net in nets:
         tree = trees[net]
         shapes = [terminal.box for terminal in fixed if terminal.net == net]
+        upper = []
         for low, high in sorted(tree["edges"]):
             (x1, y1), (x2, y2) = nodes[low], nodes[high]
+            if layers[low] != layers[high]:
+                routes.vias.append((net, x1, y1))
+                shapes.append(_box(x1, y1, VIA_PAD // 2, VIA_PAD // 2))
+                upper.append(_box(x1, y1, M2_WIRE // 2, VIA_PAD // 2))
+                continue
+            if layers[low] == 2:
+                upper.append((x1 - M2_WIRE // 2, min(y1, y2) - M2_WIRE // 2, x1 + M2_WIRE // 2,
+                              max(y1, y2) + M2_WIRE // 2))
+                length += abs(y1 - y2)
+                continue
             shapes.append((min(x1, x2) - half, min(y1, y2) - half, max(x1, x2) + half, max(y1, y2) + half))
             length += abs(x1 - x2) + abs(y1 - y2)
+        if upper:
+            routes.metal2[net] = upper
         for number in sorted(tree["contacts"]):
             x, y = nodes[number]
             routes.contacts.append((net, x, y))
@@ -200,9 +279,44 @@ def route(name, width, terminals, pins, columns, rows):
             routes.pins[net] = tree["pin"][1]
             shapes.append(tree["pin"][1])
         routes.nets[net] = shapes
+    _grow_metal2(name, routes)
+    tracks = {x for net, x, y in routes.vias}
     routes.report = {"router": "negotiated", "rounds": iteration + 1, "wire_length_um": round(length / NM, 3),
-                     "metal2_tracks": 0, "grid": [len(grid.columns), len(grid.rows)]}
+                     "metal2_tracks": len(tracks), "grid": [len(grid.columns), len(grid.rows)]}
     return routes
+
+
+def _grow_metal2(name, routes):
+    """Stretch each net's Metal2 piece under the least area (M2.d) along its track, keeping M2.b."""
+    for net, boxes in routes.metal2.items():
+        pieces = _merge(boxes)
+        grown = []
+        for box in pieces:
+            area = (box[2] - box[0]) * (box[3] - box[1])
+            if area >= M2_AREA:
+                grown.append(box)
+                continue
+            height = -(-M2_AREA // (box[2] - box[0]))
+            extra = -(-(height - (box[3] - box[1])) // 10) * 5
+            box = (box[0], box[1] - extra, box[2], box[3] + extra)
+            for other, other_boxes in routes.metal2.items():
+                if other != net and any(not _apart(box, piece, M2_SPACE) for piece in other_boxes):
+                    raise RoutingError(f"{name}: Metal2 of net {net} at x = {box[0] + M2_WIRE // 2} nm is under "
+                                       "M2.d and has no room to grow")
+            grown.append(box)
+        routes.metal2[net] = grown
+
+
+def _merge(boxes):
+    """Boxes of one Metal2 track joined where they touch, each as its bounding box."""
+    pieces = []
+    for box in sorted(boxes):
+        if pieces and pieces[-1][0] == box[0] and pieces[-1][2] == box[2] and box[1] <= pieces[-1][3]:
+            last = pieces[-1]
+            pieces[-1] = (last[0], last[1], last[2], max(last[3], box[3]))
+        else:
+            pieces.append(box)
+    return pieces
 
 
 MAX_ITERATIONS = 40
@@ -222,7 +336,7 @@ def _order(nets, terminals, candidates):
 
 
 def _grow(net, terminals, members, options, taken_tracks, usable, neighbours, close, presence, nearby, history,
-          pressure):
+          pressure, grid):
     """One net's tree: from its first terminal, the cheapest path to the nearest unreached terminal, in turn."""
     import heapq
 
@@ -298,13 +412,16 @@ def _grow(net, terminals, members, options, taken_tracks, usable, neighbours, cl
                     reached = number
                     break
 
-                # a pin place costs what its wide Metal1 contests
+                # a pin place costs what its wide Metal1 contests; its track takes none of the net's Metal2
+                own_tracks = {grid.nodes[node][0] for node in tree["nodes"] if grid.layers[node] == 2}
                 for index, candidate in enumerate(payload):
-                    if number in candidate[2]:
+                    if number in candidate[2] and candidate[0] not in own_tracks:
                         extra = PIN_WEIGHT * sum(cost(near) - 1.0 for near in candidate[3])
                         heapq.heappush(heap, (spent + extra, number, index))
             for other, length in neighbours[number]:
                 if other not in usable:
+                    continue
+                if tree["pin"] is not None and grid.layers[other] == 2 and grid.nodes[other][0] == tree["pin"][0]:
                     continue
                 step = spent + length * cost(other)
                 if step < distance.get(other, float("inf")):

@@ -285,7 +285,9 @@ spacing is the objective, measured between every source or drain region of
 the two nets, the deck's own definition. Last, the spread of each net's
 gates and diffusions is made least, with at most two gate nets jogging past
 any gate, because the channel between the rows holds two free Metal1 tracks
-(j = 5 and 6). A stage that ends without a proven optimum fails the build.
+(j = 5 and 6), and one more for each Metal2 track that neither a pin nor the
+cell's edge takes. A row of more than eight fingers starts its search from
+the order of its least width. A stage that ends without a proven optimum fails the build.
 
 The router works on a grid of Metal1 nodes: every gate, contact and Metal2
 track column crossed with the Metal1 tracks, the gate contact rows and the

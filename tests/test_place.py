@@ -154,3 +154,11 @@ def test_row_bound_with_four_odd_nets(root):
     brute = brute_least(fingers, contacted)
     print(f"four PMOS on VDD with four odd nets: bound {bound}, every order {brute}")
     assert bound == brute == 8
+
+
+def test_free_metal2_tracks(cells):
+    assert place.free_metal2_tracks(cells["hc_inv_1"]) == 0
+    assert place.free_metal2_tracks(cells["hc_nand4_1"]) == 0
+    wide = copy.deepcopy(cells["hc_aoi21_1"])
+    wide.sites = 10
+    assert place.free_metal2_tracks(wide) == 4

@@ -14,6 +14,7 @@ MAX_CONFLICTS = 200_000
 NM = 1000
 SUPPLIES = ("VDD", "VSS")
 CHANNEL_TRACKS = 2             # j = 5 and 6; j = 4 and 7 lie within M1.b of the gate contacts
+LARGE_ROW = 8                  # a row of more fingers starts its search from the order of its least width
 
 # widest cell whose inner ring stripes reach the rail contacts within LU.d through the edge segments
 WIDEST_WITHOUT_INNER_CONTACTS = 6.0
@@ -113,6 +114,11 @@ class _Model:
             members = [finger for finger in fingers if finger.type == kind]
             if members:
                 self.rows[kind] = self._row(kind, members)
+                if len(members) > LARGE_ROW:
+                    _, order = row_bound(members, self.contacted)
+                    for slot, (f, flipped) in enumerate(order):
+                        for o in (0, 1):
+                            self.model.AddHint(self.rows[kind]["orient"][f, slot, o], int(o == flipped))
 
     def _row(self, kind, members):
         model = self.model
@@ -463,7 +469,8 @@ def place(cell, excluded=()):
 
 def _channel_density(built, positions):
     """Gate nets whose NMOS and PMOS gates sit at different x must jog along the channel between
-    the rows; at most CHANNEL_TRACKS of them may pass any gate position."""
+    the rows; at most CHANNEL_TRACKS of them, and as many more as the cell has free Metal2 tracks, may
+    pass any gate position."""
     model = built.model
     gates = {}
     for (kind, f), x in positions.items():
@@ -479,7 +486,7 @@ def _channel_density(built, positions):
         model.AddMinEquality(low, xs)
         model.AddMaxEquality(high, xs)
         spans.append((net, low, high))
-    worst = model.NewIntVar(0, len(spans), "channel_density")
+    worst = model.NewIntVar(0, max(len(spans), 1), "channel_density")
     for x in positions.values():
         inside = []
         for net, low, high in spans:
@@ -494,8 +501,14 @@ def _channel_density(built, positions):
             model.AddBoolOr([before.Not(), after.Not()]).OnlyEnforceIf(flag.Not())
             inside.append(flag)
         model.Add(worst >= sum(inside))
-    model.Add(worst <= CHANNEL_TRACKS)
+    model.Add(worst <= CHANNEL_TRACKS + free_metal2_tracks(built.cell))
     return worst
+
+
+def free_metal2_tracks(cell):
+    """Metal2 tracks that the router may use to cross the channel: all but the two edge tracks and one
+    a pin."""
+    return max(0, cell.sites - 2 - len(cell.inputs) - len(cell.outputs))
 
 
 def diffusions_of(kind, slots, contacted, shared):

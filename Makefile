@@ -7,7 +7,7 @@ CONFIG := signoff/hullcheck.toml
 # Make the environment only for the default PYTHON. An interpreter given on the command line is used as it is.
 ENVIRONMENT := $(if $(filter .venv/bin/python,$(PYTHON)),.venv/requirements.stamp)
 
-.PHONY: all cells verilog views extract kit-extract liberty kit-lvs decks cases block pytest signoff test clean
+.PHONY: all cells verilog views extract kit-extract liberty kit-lvs kit-scan decks cases block pytest signoff test clean
 
 all: cells verilog kit-lvs decks block
 
@@ -60,6 +60,11 @@ decks: $(ENVIRONMENT) cells
 	@echo "make: $@ at $$(date +%T)"
 	$(PYTHON) -m hullcheck check $(BUILD)/gds/library.gds --work $(BUILD)/check/library --report $(BUILD)/check/library.lyrdb
 
+# the decks over the kit's own library, against the expected findings
+kit-scan: $(ENVIRONMENT)
+	@echo "make: $@ at $$(date +%T)"
+	$(PYTHON) -m hullcheck check --kit --work $(BUILD)/check/kit --scan-report $(BUILD)/kit_scan.md
+
 # every deck case, with its hits
 cases: $(ENVIRONMENT)
 	$(PYTHON) tests/cases/layouts.py $(BUILD)/cases/cases.gds
@@ -92,7 +97,7 @@ signoff: cells liberty verilog block
 	@status=0; signoff run $(CONFIG) || status=$$?; \
 	echo "pending items (signoff/pending):"; cat signoff/pending; exit $$status
 
-test: pytest kit-lvs decks signoff
+test: pytest kit-lvs decks kit-scan signoff
 
 clean:
 	rm -rf $(BUILD)

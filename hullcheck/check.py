@@ -81,9 +81,12 @@ def contents(layout, cell):
     def region(layer, datatype):
         index = layout.find_layer(layer, datatype)
         return db.Region() if index is None else db.Region(cell.begin_shapes_rec(index))
-    activ, gatpoly = region(1, 0), region(5, 0)
+    activ, gatpoly, psd, nwell = region(1, 0), region(5, 0), region(14, 0), region(31, 0)
     channels = (activ & gatpoly).count()
-    taps = activ.not_interacting(gatpoly).count()
+
+    # tap Activ as the decks derive it, so that a tie butted to a device's Activ still counts
+    taps = ((activ & psd) - nwell).not_interacting(gatpoly).count()
+    taps += ((activ - psd) & nwell).not_interacting(gatpoly).count()
     labels = 0
     index = layout.find_layer(63, 0)
     if index is not None:
@@ -270,11 +273,27 @@ def write_report(results, path, gds):
 def main(argv):
     import argparse
     parser = argparse.ArgumentParser(prog="python -m hullcheck check")
-    parser.add_argument("layout")
+    parser.add_argument("layout", nargs="?")
     parser.add_argument("--cell", action="append", help="only this top cell (repeatable)")
     parser.add_argument("--report", help="merged report database (.lyrdb)")
     parser.add_argument("--work", help="run folder")
+    parser.add_argument("--kit", action="store_true", help="scan the kit's sg13g2_stdcell layout")
+    parser.add_argument("--expected", help="expected findings of the kit scan")
+    parser.add_argument("--scan-report", default="reports/kit_scan.md", help="Markdown report of the kit scan")
     arguments = parser.parse_args(argv)
+    if arguments.kit:
+        from . import kitscan
+        try:
+            return kitscan.scan(arguments.expected or kitscan.EXPECTED, arguments.scan_report, arguments.work,
+                                arguments.cell)
+        except (CheckError, kitscan.KitScanError) as error:
+            print(f"error: {error}", file=sys.stderr)
+            return 2
+        except Exception as error:  # a crash is never a pass
+            print(f"error: the kit scan crashed: {type(error).__name__}: {error}", file=sys.stderr)
+            return 2
+    if not arguments.layout:
+        parser.error("a layout is needed unless --kit is given")
     try:
         results = check(arguments.layout, arguments.cell, arguments.work, arguments.report)
         return print_results(results)

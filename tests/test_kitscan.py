@@ -1,0 +1,58 @@
+# Decks over the kit's library
+import os
+import subprocess
+import sys
+
+import pytest
+
+from hullcheck import kitscan
+
+CELLS = ["sg13g2_fill_1", "sg13g2_inv_1"]
+
+
+def run_scan(root, tmp_path, expected_lines, environment=None):
+    expected = tmp_path / "expected.txt"
+    expected.write_text("\n".join(expected_lines) + "\n")
+    command = [sys.executable, "-m", "hullcheck", "check", "--kit", "--expected", str(expected),
+               "--work", str(tmp_path / "run")]
+    for cell in CELLS:
+        command += ["--cell", cell]
+    result = subprocess.run(command, cwd=root, capture_output=True, text=True, env=environment or dict(os.environ),
+                            timeout=600)
+    print(result.stdout[-1500:], result.stderr[-500:])
+    return result
+
+
+@pytest.fixture(scope="module")
+def lines(root):
+    return [line for line in kitscan.read_expected(kitscan.EXPECTED) if line.split()[0] in CELLS]
+
+
+def test_subset_equals_the_list(root, tmp_path, lines):
+    assert len(lines) == 7 * len(CELLS)
+    assert run_scan(root, tmp_path, lines).returncode == 0
+
+
+def test_one_finding_added_differs(root, tmp_path, lines):
+    changed = [line.replace("pass", "fail (1)", 1) if " RING.width pass" in line else line for line in lines]
+    assert changed != lines
+    result = run_scan(root, tmp_path, changed)
+    assert result.returncode == 1 and "differ from the expected list" in result.stdout
+
+
+def test_one_finding_removed_differs(root, tmp_path, lines):
+    index = next(number for number, line in enumerate(lines) if "RING.closed fail" in line)
+    changed = list(lines)
+    changed[index] = changed[index].split(" fail")[0] + " pass"
+    result = run_scan(root, tmp_path, changed)
+    assert result.returncode == 1 and "differ from the expected list" in result.stdout
+
+
+def test_garbled_list_cannot_be_judged(root, tmp_path, lines):
+    result = run_scan(root, tmp_path, lines[:-1] + ["sg13g2_inv_1 RING.closed maybe"])
+    assert result.returncode == 2 and "cannot read 'sg13g2_inv_1 RING.closed maybe'" in result.stderr
+
+
+def test_missing_kit_layout_cannot_be_judged(root, tmp_path, lines):
+    result = run_scan(root, tmp_path, lines, dict(os.environ, PDK_ROOT=str(tmp_path / "nokit")))
+    assert result.returncode == 2 and "layout is missing" in result.stderr

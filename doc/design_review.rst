@@ -112,8 +112,10 @@ Findings
        exits 0 when they are equal, 1 when they differ and 2 when a deck
        cannot run. The scan stays out of ``make decks``, and the kit's LVS
        deck runs once on a top cell that holds all kit cells apart.
-     - ``make decks`` runs the library alone. A test with the expected list
-       changed by one finding, which must exit 1, comes with the kit scan.
+     - ``make decks`` runs the library alone, and ``make kit-scan`` the
+       kit. ``tests/test_kitscan.py``: the expected list with one finding
+       added or removed exits 1, a garbled list or a missing kit layout
+       exits 2.
    * - R8
      - A contact on a ring edge segment needs about 0.30 x 0.30 um of Metal1
        (M1.d), which ends on the cell side, and signoff's lef check refuses

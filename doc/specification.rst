@@ -585,15 +585,18 @@ moved 0.005 um inside its limit, whose clean twin sits exactly at the limit.
 Kit scan
 ~~~~~~~~
 
-*Planned.* With ``--kit`` the decks run over every cell of the kit's
-sg13g2_stdcell layout and write ``reports/kit_scan.md``, which gives for each
-cell and rule a pass, a fail with its count, or not applicable with the
-reason. Kit cells have plain tie stripes and no closed rings, so RING.closed
-flags each kit cell that has a transistor and TAP.seen each plain tie, and
-the report says so. The findings are compared with
-``tests/cases/kit_scan_expected.txt``, which is written by reading each
-finding against the layout. The command then exits 0 when they are equal, 1
-when they differ and 2 when a deck cannot run.
+``python -m hullcheck check --kit`` runs the decks over every cell of the
+kit's sg13g2_stdcell layout, placed apart in one scan cell so that the kit's
+LVS deck runs once, and writes ``reports/kit_scan.md``: for each cell and
+rule a pass, a fail with its count, or not applicable with the reason, and a
+summary by rule. Kit cells have plain tie stripes and no closed rings, so
+RING.closed flags each transistor channel, TAP.seen each tie region and
+TAP.well each transistor, and the report says what follows for each rule.
+Because findings are the expected outcome there, they are compared with
+``tests/cases/kit_scan_expected.txt``, which was labelled by reading each
+record against the layout. The command exits 0 when they are equal, 1 when
+they differ (printing the difference) and 2 when a deck cannot run or the
+list cannot be read. ``make kit-scan`` runs it in CI, outside ``make decks``.
 
 Critical-charge study
 ---------------------

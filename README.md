@@ -47,7 +47,7 @@ A placement solver (OR-Tools CP-SAT) orders and flips the fingers of each row, s
 | `taps.lvs` | TAP.seen, TAP.net, TAP.well (runs the kit's LVS deck in net-only mode) |
 | `sensitive.lvs` | SENS.spacing, between nets labelled `sensitive:GROUP:NET` on TEXT 63/0 |
 
-The limits are in `decks/limits.toml`. `make decks` checks the library, and `make cases` draws every clean and violating case of `tests/cases/layouts.py` and prints its hits.
+The limits are in `decks/limits.toml`. `make decks` checks the library, and `make cases` draws every clean and violating case of `tests/cases/layouts.py` and prints its hits. `python -m hullcheck check --kit` runs the decks over the kit's sg13g2_stdcell layout, compares the findings with `tests/cases/kit_scan_expected.txt` and writes `reports/kit_scan.md`; `make kit-scan` runs it.
 
 ## The routed block
 

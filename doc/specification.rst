@@ -12,9 +12,9 @@ but no closed rings), and on a critical-charge study of those cells against
 the nearest sg13g2_stdcell gates.
 
 The row, the layout generator, the first two groups of cells (with
-schematics and LEF) and the three decks with their cases are built, and
-signoff's drawn checks (drc, abutment, lvs, pex, lef, original and rebuilt)
-run on the cells. Parts marked *planned* are not built yet.
+schematics, LEF, Liberty at tt and ss and Verilog), the routed block, the
+three decks with their cases and the scan of the kit's library are built,
+and signoff checks them all. Parts marked *planned* are not built yet.
 Each of them stands in the pending list of sign-off until it is built, and
 only ``SIGNOFF PASS`` counts as signed off.
 

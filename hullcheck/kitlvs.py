@@ -1,11 +1,12 @@
 # Kit LVS of each cell
 
-import os
 import re
 import subprocess
 import sys
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
+
+from . import KitFileError, kit_file
 
 PASS_LINE = re.compile(r"Comparison mode:\s*PASS \(netlists match\)")
 FAIL_LINE = re.compile(r"Comparison mode:\s*FAIL")
@@ -16,13 +17,10 @@ class KitLvsError(Exception):
 
 
 def deck():
-    root = os.environ.get("PDK_ROOT")
-    if not root:
-        raise KitLvsError("PDK_ROOT is not set, so the kit's LVS deck cannot be found")
-    path = Path(root) / "ihp-sg13g2" / "libs.tech" / "klayout" / "tech" / "lvs" / "run_lvs.py"
-    if not path.is_file():
-        raise KitLvsError(f"the kit's LVS runner is missing under PDK_ROOT ({path.name})")
-    return path
+    try:
+        return kit_file("the kit's LVS runner", "libs.tech", "klayout", "tech", "lvs", "run_lvs.py")
+    except KitFileError as error:
+        raise KitLvsError(str(error)) from None
 
 
 def outcome(text):

@@ -1,12 +1,11 @@
 # Kit scan
 
 import difflib
-import os
 import re
 import time
 from pathlib import Path
 
-from . import check, report
+from . import KitFileError, check, kit_file, report
 
 GENERATOR = "python -m hullcheck check --kit"
 EXPECTED = Path(__file__).resolve().parent.parent / "tests" / "cases" / "kit_scan_expected.txt"
@@ -32,13 +31,10 @@ class KitScanError(Exception):
 
 
 def kit_layout():
-    root = os.environ.get("PDK_ROOT")
-    if not root:
-        raise KitScanError("PDK_ROOT is not set, so the kit's layout cannot be found")
-    path = Path(root) / "ihp-sg13g2" / "libs.ref" / "sg13g2_stdcell" / "gds" / "sg13g2_stdcell.gds"
-    if not path.is_file():
-        raise KitScanError(f"the kit's sg13g2_stdcell layout is missing under PDK_ROOT ({path.name})")
-    return path
+    try:
+        return kit_file("the kit's sg13g2_stdcell layout", "libs.ref", "sg13g2_stdcell", "gds", "sg13g2_stdcell.gds")
+    except KitFileError as error:
+        raise KitScanError(str(error)) from None
 
 
 def findings(results):

@@ -1,12 +1,11 @@
 # Cell report
 
 import json
-import os
 import re
 import subprocess
 from pathlib import Path
 
-from . import sources
+from . import KitFileError, kit_file, sources
 
 
 class ReportError(Exception):
@@ -15,12 +14,10 @@ class ReportError(Exception):
 
 def kit_areas():
     """Area in um2 of every cell of the kit's sg13g2_stdcell LEF."""
-    root = os.environ.get("PDK_ROOT")
-    if not root:
-        raise ReportError("PDK_ROOT is not set, so the kit's LEF cannot be read")
-    path = Path(root) / "ihp-sg13g2" / "libs.ref" / "sg13g2_stdcell" / "lef" / "sg13g2_stdcell.lef"
-    if not path.is_file():
-        raise ReportError(f"the kit's cell LEF is missing under PDK_ROOT ({path.name})")
+    try:
+        path = kit_file("the kit's cell LEF", "libs.ref", "sg13g2_stdcell", "lef", "sg13g2_stdcell.lef")
+    except KitFileError as error:
+        raise ReportError(str(error)) from None
     areas, macro = {}, None
     for line in path.read_text().splitlines():
         words = line.split()

@@ -1,12 +1,12 @@
 # Characterisation decks
 
-import os
 import re
 import tomllib
 from dataclasses import dataclass
 from pathlib import Path
 
 from . import logic
+from .. import KitFileError, kit_file
 
 ROOT = Path(__file__).resolve().parents[2]
 LIMITS = ROOT / "signoff" / "hullcheck.limits.toml"
@@ -31,19 +31,16 @@ class Corner:
 
     def kit_liberty(self):
         """The kit's sg13g2_stdcell Liberty of the same process, voltage and temperature."""
-        root = os.environ.get("PDK_ROOT")
-        if not root:
-            raise BenchError("PDK_ROOT is not set, so the kit's Liberty cannot be found")
         kind = {"tt": "typ", "ss": "slow", "ff": "fast"}.get(self.process)
         if kind is None:
             raise BenchError(f"corner {self.name}: no kit Liberty for process {self.process}")
         volts = f"{self.vdd:.2f}".replace(".", "p")
         temp = f"m{-round(self.temp)}" if self.temp < 0 else f"{round(self.temp)}"
-        path = Path(root) / "ihp-sg13g2" / "libs.ref" / "sg13g2_stdcell" / "lib" / \
-            f"sg13g2_stdcell_{kind}_{volts}V_{temp}C.lib"
-        if not path.is_file():
-            raise BenchError(f"corner {self.name}: the kit has no Liberty {path.name}")
-        return path
+        try:
+            return kit_file(f"the kit's Liberty of corner {self.name}", "libs.ref", "sg13g2_stdcell", "lib",
+                            f"sg13g2_stdcell_{kind}_{volts}V_{temp}C.lib")
+        except KitFileError as error:
+            raise BenchError(str(error)) from None
 
 
 def corners(path=LIMITS):

@@ -10,6 +10,7 @@ from dataclasses import dataclass, field
 from pathlib import Path
 
 from . import bench, logic
+from .. import KitFileError, kit_file
 
 MEASURES = ("d1", "d2", "s1", "s2", "e1", "e2", "q1", "q2", "v1", "v2")
 _VALUE = re.compile(r"^\s*(\w+)\s*=\s*([-+]?[0-9.]+(?:[eE][-+]?[0-9]+)?)(?=\s|$)")
@@ -76,10 +77,10 @@ def run_one(cell, corner, netlist, folder, slews, loads, arcs=None, leakage=True
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
     (folder / "deck.sp").write_text(text)
-    root = os.environ.get("PDK_ROOT")
-    if not root:
-        raise CharacterizeError("PDK_ROOT is not set")
-    shutil.copy(Path(root) / "ihp-sg13g2" / "libs.tech" / "ngspice" / ".spiceinit", folder / ".spiceinit")
+    try:
+        shutil.copy(kit_file("the kit's ngspice set-up", "libs.tech", "ngspice", ".spiceinit"), folder / ".spiceinit")
+    except KitFileError as error:
+        raise CharacterizeError(str(error)) from None
     if shutil.which("ngspice") is None:
         raise CharacterizeError("ngspice is not on PATH")
     environment = dict(os.environ, PDK="ihp-sg13g2", OMP_NUM_THREADS="1")

@@ -392,7 +392,6 @@ def place(cell, excluded=()):
 
     # sensitive spacing: the specification's limit is hard, the largest smallest spacing the goal
     pairs = _sensitive_pairs(cell)
-    spacing_um = None
     if pairs:
         built = _Model(cell, fingers, sites=cell.sites)
         smallest = _spacing(built, pairs)
@@ -459,7 +458,7 @@ def place(cell, excluded=()):
         "rows": {kind: [(slot.finger.name, slot.x, slot.flipped) for slot in slots]
                  for kind, slots in placement.rows.items()},
         "channel_density": solver.Value(channel),
-        "sensitive_spacing_um": None if spacing_um is None else spacing_um,
+        "sensitive_spacing_um": None,
         "stages": stages,
     }
     if "smallest" in fixed:

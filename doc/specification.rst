@@ -343,13 +343,51 @@ Sensitive nodes are labelled ``sensitive:GROUP:NET`` on TEXT over the node's
 Metal1, and the nets of one group form the pairs. The diffusion of a node is
 each source or drain region on its net, for the solver and the deck alike.
 
+Drawn layouts
+~~~~~~~~~~~~~
+
+A cell source may give its layout in a ``[layout]`` table: each finger's
+gate centre and orientation (``nmos``, ``pmos``), the middle of each row's
+inner ring contact (``windows``), each pin's Metal2 track and lower Metal1
+track (``pins``), and every Metal1 and Metal2 wire (centre lines at the rule
+widths) and Via1 (with the orientation of its Metal1 and Metal2 end caps).
+The placement solver and the router do not run for such a cell; the
+generator draws the devices, rings and inner contacts as for any cell, puts
+a contact at every diffusion place that the net's Metal1 covers, and refuses
+the cell (``hullcheck/layout/drawn.py``) when:
+
+- two neighbouring fingers lie under their pitch, a gate lies within 0.765 um
+  of a side, a finger is missing, or the width is more than one site over the
+  least;
+- an inner contact lies outside its row's range (LU.d) or the two lie under
+  1.0 um apart;
+- a sensitive pair is closer than the specification's spacing, which is
+  reported as drawn;
+- a diffusion has no Metal1 over any of its contact places, a net is in more
+  than one piece through its Via1, two nets' Metal1 come closer than M1.b
+  (M1.e beside Metal1 wider than 0.3 um) or their Metal2 closer than M2.b,
+  or a Metal1 or Metal2 piece is under its least area (M1.d, M2.d);
+- cell Metal2 comes within M2.b of a pin's access: a 0.20 um Metal2 wire on
+  the pin's track over both of its landing points, stretched to M2.d
+  (0.72 um) about their middle.
+
+The row rules of every generated cell then run as well. ``tests/test_drawn.py``
+moves each limit by 0.005 um.
+
+The last rule is weaker than the one that the router keeps and that
+``tests/test_route.py`` holds every library cell to: no cell Metal2 anywhere
+on a pin's Metal2 track. ``hc_dcao22_1`` is drawn this way (below) and is
+therefore not in the library.
+
 The DCVSL AO22 pair
 -------------------
 
 *Partly built.* The schematics, the placement and the evaluate-twice
-testbench are built. The layouts do not route yet, so the cells stay in
-``cells/dcvsl/``, outside the library, and sign-off holds their rows to the
-schematics. Both cells compute F = A1 A2 + B1 B2 in dual rail, after the
+testbench are built, and ``hc_dcao22_1`` has a drawn layout. Neither cell is
+in the library: the router does not route them, and the drawn layout of
+``hc_dcao22_1`` puts Metal2 on the tracks of its pins away from their landing
+points, which the architecture does not allow (see below). Both stay in
+``cells/dcvsl/``, and sign-off holds their rows to the schematics. Both cells compute F = A1 A2 + B1 B2 in dual rail, after the
 static-latched DCVSL gate of A Static Latched DCVSL Circuit for Asynchronous
 Pipeline Schemes (section III.2), resized for 1.2 V ``sg13_lv`` devices.
 ``hc_slao22_1`` is the static-latched cell and ``hc_dcao22_1`` its plain DCVSL
@@ -513,6 +551,39 @@ every limit:
      - 60.9
 
 Sign-off holds these rows to the extracted netlists once the layouts exist.
+
+Layout of ``hc_dcao22_1``
+~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The router found no route for the twin, so its placement and wires are
+drawn in its source (Drawn layouts). The tree is one diffusion in the order
+B2 B1 A1 A2 B2_N A2_N A1_N B1_N REQ, with n2 and n1 each rising on a Metal1
+column between two gates 0.84 and 0.87 um apart, over which no pin stands;
+the eight operand pins stand on the gates' own tracks in the channel. f joins
+its three regions on a Metal2 lane over the NMOS row and m its two on a Metal1
+lane under it. The output inverters share a VSS column that carries the inner
+p+ contact; the NOR and DONE's inverter share their diffusion, with the gates
+of Q_N, Q and o over each other in both rows and joined by straps. The pins of
+Q_N, Q and DONE stand over the PMOS row. The smallest (n1, n2) spacing is
+1.63 um, in both rows; the goal of 2 um is not reached, because in the
+one-diffusion tree only the regions t1, f and m lie between n2 and n1, and
+the NMOS row has 0.10 um to spare at 21 sites.
+
+In a run of this session (not in CI), the drawn cell passed the kit's DRC
+(no density) and the kit's LVS, and signoff's drc, abutment, lvs, pex, lef,
+original and logic; with one instance of it in the block, OpenROAD reached
+all twelve pins and signoff's routed check passed. The block merge stretches
+the Metal2 and Metal3 pads that the detailed router leaves under their least
+area, and does so away from a neighbour where the middle has no room.
+
+Its Metal2 crosses the tracks of all twelve pins outside their access, which
+``tests/test_route.py`` refuses for a library cell. With twelve pins on 19 of
+the 21 tracks, no cell Metal2 fits between two pin tracks (0.19 um between
+their columns, under Metal2's 0.20 um), so every link under or over the pins
+would have to be Metal1; the tree's f and m need two links under its gate row,
+where the 0.74 um devices leave one Metal1 lane, and a column between two gates
+costs 0.17 um that the NMOS row does not have. The cell needs a decision on the
+rule or on its width before it joins the library.
 
 .. list-table::
    :header-rows: 1

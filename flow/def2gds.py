@@ -15,36 +15,51 @@ def fail(message):
     sys.exit(1)
 
 
-METAL2 = (10, 0)
-METAL2_AREA = 0.144            # M2.d, um2
-METAL2_SPACE = 0.21            # M2.b, um
+# routing layers whose pads the detailed router may leave under the least area (Mn.d, 0.144 um2),
+# with their GDS layer and the direction that each runs in the technology LEF
+PADS = (("Metal2", (10, 0), True), ("Metal3", (30, 0), False), ("Metal4", (50, 0), True),
+        ("Metal5", (67, 0), False))
+LEAST_AREA = 0.144             # M2.d to M5.d, um2
+SPACE = 0.21                   # M2.b to M5.b, um
 GRID = 0.005
 
 
-def grow_metal2_pads(layout, top):
-    """Stretch each Metal2 piece under the least area along the Metal2 direction (vertical), keeping
-    M2.b to every other piece; a piece that cannot grow so fails the merge."""
+def grow_pads(layout, top, name, number, vertical):
+    """Stretch each piece of one layer under the least area along the layer's direction, keeping the
+    layer's space to every other piece, grown ones included: centred on the pad where that fits, else
+    shifted towards either end; a piece that cannot grow so fails the merge."""
     dbu = layout.dbu
-    index = layout.find_layer(*METAL2)
+    index = layout.find_layer(*number)
     if index is None:
         return 0
     metal = db.Region(top.begin_shapes_rec(index)).merged()
-    least = METAL2_AREA / dbu / dbu
+    least = LEAST_AREA / dbu / dbu
+    step = int(round(GRID / dbu))
+    space = int(round(SPACE / dbu)) - 1
     patches = db.Region()
-    for polygon in metal.each():
+    for polygon in list(metal.each()):
         if polygon.area() >= least:
             continue
         box = polygon.bbox()
-        step = int(round(GRID / dbu))
-        height = -(-int(least // box.width() + 1) // step) * step
-        grow = max(0, (height - box.height() + 1) // 2)
-        grow = -(-grow // step) * step
-        patch = db.Box(box.left, box.bottom - grow, box.right, box.top + grow)
+        across, along = (box.width(), box.height()) if vertical else (box.height(), box.width())
+        length = -(-int(least // across + 1) // step) * step
+        extra = -(-max(0, length - along) // step) * step
+        middle = extra // 2 // step * step
         others = metal - db.Region(polygon)
-        if not others.interacting(db.Region(patch).sized(int(round(METAL2_SPACE / dbu)) - 1)).is_empty():
-            fail(f"a Metal2 pad at ({box.center().x * dbu:.3f}, {box.center().y * dbu:.3f}) under M2.d "
-                 "has no room to grow")
+        shifts = [middle] + [value for shift in range(step, extra + step, step)
+                             for value in (middle + shift, middle - shift) if 0 <= value <= extra]
+        for low in shifts:
+            if vertical:
+                patch = db.Box(box.left, box.bottom - low, box.right, box.top + extra - low)
+            else:
+                patch = db.Box(box.left - low, box.bottom, box.right + extra - low, box.top)
+            if others.interacting(db.Region(patch).sized(space)).is_empty():
+                break
+        else:
+            fail(f"a {name} pad at ({box.center().x * dbu:.3f}, {box.center().y * dbu:.3f}) under its least "
+                 "area has no room to grow")
         patches.insert(patch)
+        metal = (metal + db.Region(patch)).merged()
     if not patches.is_empty():
         top.shapes(index).insert(patches)
     return patches.count()
@@ -97,10 +112,12 @@ def main(argv):
         if cell is not None and cell.bbox().empty():
             fail(f"{name} has no geometry in the block")
 
-    # grow the Metal2 pads of stacked Via1 and Via2 that the detailed router leaves under M2.d
-    grown = grow_metal2_pads(block, top[0])
-    if grown:
-        print(f"def2gds: grew {grown} Metal2 pads to the least area")
+    # grow the pads of stacked vias that the detailed router leaves under the least area, which the
+    # technology LEF does not give it
+    for name, number, vertical in PADS:
+        grown = grow_pads(block, top[0], name, number, vertical)
+        if grown:
+            print(f"def2gds: grew {grown} {name} pads to the least area")
 
     out.parent.mkdir(parents=True, exist_ok=True)
     save = db.SaveLayoutOptions()

@@ -48,7 +48,9 @@ def stage_text(report):
     for name, stage in report.get("stages", {}).items():
         parts.append(f"{name} {stage['status'].lower()} ({stage['conflicts']})")
     routing = report.get("routing")
-    if routing:
+    if report.get("drawn"):
+        parts.append("placement and wires drawn in the cell source")
+    elif routing:
         parts.append(f"routing in {routing['rounds']} rounds")
     if report.get("placements_tried", 1) > 1:
         parts.append(f"{report['placements_tried']} placements tried")

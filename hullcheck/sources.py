@@ -56,6 +56,8 @@ class Cell:
     devices: list = field(default_factory=list)
     sensitive: list = field(default_factory=list)
     latch: dict = field(default_factory=dict)
+    layout: dict = field(default_factory=dict)
+    liberty: bool = True          # false: not characterised yet, so no Liberty group and no specify delays
     path: Path = None
 
     @property
@@ -100,7 +102,7 @@ def load(path):
         return data[key]
 
     known = {"name", "kit", "kind", "sites", "ports", "inputs", "outputs", "function",
-             "nearest_kit", "device", "sensitive", "latch"}
+             "nearest_kit", "device", "sensitive", "latch", "layout", "liberty"}
     unknown = sorted(set(data) - known)
     if unknown:
         raise SourceError(f"{path}: unknown key {unknown[0]}")
@@ -121,7 +123,12 @@ def load(path):
     cell = Cell(name=name, kind=kind, sites=sites, ports=need("ports", list), path=path,
                 inputs=data.get("inputs", []), outputs=data.get("outputs", []),
                 function=data.get("function", {}), nearest_kit=data.get("nearest_kit", ""),
-                sensitive=data.get("sensitive", []), latch=data.get("latch", {}))
+                sensitive=data.get("sensitive", []), latch=data.get("latch", {}), layout=data.get("layout", {}))
+    if not isinstance(cell.layout, dict):
+        raise SourceError(f"{path}: 'layout' must be a table")
+    cell.liberty = data.get("liberty", True)
+    if not isinstance(cell.liberty, bool):
+        raise SourceError(f"{path}: 'liberty' must be true or false")
     for port in ("VDD", "VSS"):
         if port not in cell.ports:
             raise SourceError(f"{path}: port {port} missing")

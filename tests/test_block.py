@@ -98,28 +98,67 @@ def load_def2gds(root):
     return module
 
 
-def metal2_layout(*boxes):
+def metal_layout(*boxes, number=(10, 0)):
     import klayout.db as db
     layout = db.Layout()
     layout.dbu = 0.001
     top = layout.create_cell("probe")
     for box in boxes:
-        top.shapes(layout.layer(10, 0)).insert(db.Box(*box))
+        top.shapes(layout.layer(*number)).insert(db.Box(*box))
     return layout, top
+
+
+def pieces(layout, top, number=(10, 0)):
+    import klayout.db as db
+    return sorted((polygon.area(), tuple(str(value) for value in (polygon.bbox().left, polygon.bbox().bottom,
+                                                                   polygon.bbox().right, polygon.bbox().top)))
+                  for polygon in db.Region(top.shapes(layout.layer(*number))).merged().each())
 
 
 def test_small_metal2_pad_grows_to_the_least_area(root):
     def2gds = load_def2gds(root)
-    layout, top = metal2_layout((0, 0, 210, 290), (2000, 0, 2210, 1000))
-    assert def2gds.grow_metal2_pads(layout, top) == 1
-    import klayout.db as db
-    pieces = sorted(polygon.area() for polygon in db.Region(top.shapes(layout.layer(10, 0))).merged().each())
-    print(pieces)
-    assert pieces[0] >= 144000 and pieces[0] < 150000
+    layout, top = metal_layout((0, 0, 210, 290), (2000, 0, 2210, 1000))
+    assert def2gds.grow_pads(layout, top, "Metal2", (10, 0), True) == 1
+    found = pieces(layout, top)
+    print(found)
+    assert 144000 <= found[0][0] < 150000
+    assert found[0][1] == ("0", "-200", "210", "490")     # centred on the pad
+
+
+def test_small_metal2_pad_grows_away_from_a_neighbour(root):
+    """A piece 0.21 um above the pad leaves no room upwards, so the pad grows downwards."""
+    def2gds = load_def2gds(root)
+    layout, top = metal_layout((0, 0, 210, 290), (0, 500, 210, 1500))
+    assert def2gds.grow_pads(layout, top, "Metal2", (10, 0), True) == 1
+    found = pieces(layout, top)
+    print(found)
+    assert found[0][1] == ("0", "-400", "210", "290")
 
 
 def test_small_metal2_pad_without_room_fails(root):
+    """Neighbours 0.21 um above and below leave 0.29 um, under the 0.69 um the pad needs."""
     def2gds = load_def2gds(root)
-    layout, top = metal2_layout((0, 0, 210, 290), (0, 500, 210, 1500))
+    layout, top = metal_layout((0, 0, 210, 290), (0, 500, 210, 1500), (0, -1210, 210, -210))
     with pytest.raises(SystemExit):
-        def2gds.grow_metal2_pads(layout, top)
+        def2gds.grow_pads(layout, top, "Metal2", (10, 0), True)
+
+
+def test_small_metal3_pad_grows_along_its_rows(root):
+    def2gds = load_def2gds(root)
+    layout, top = metal_layout((0, 0, 290, 210), number=(30, 0))
+    assert def2gds.grow_pads(layout, top, "Metal3", (30, 0), False) == 1
+    found = pieces(layout, top, (30, 0))
+    print(found)
+    assert found[0][1] == ("-200", "0", "490", "210")
+
+
+def test_two_small_pads_keep_their_space_when_grown(root):
+    """Two pads 0.6 um apart both need to grow; the second sees the first as grown."""
+    def2gds = load_def2gds(root)
+    layout, top = metal_layout((0, 0, 210, 290), (0, 890, 210, 1180))
+    assert def2gds.grow_pads(layout, top, "Metal2", (10, 0), True) == 2
+    import klayout.db as db
+    metal = db.Region(top.shapes(layout.layer(10, 0))).merged()
+    print(pieces(layout, top))
+    assert metal.count() == 2
+    assert metal.space_check(210).is_empty()

@@ -136,7 +136,10 @@ def test_rings_are_tap_devices(cells, generated):
     for name, (layout, _) in generated.items():
         top = layout.top_cell()
         texts = {shape.text.string for shape in top.shapes(layout.find_layer(63, 0)).each() if shape.is_text()}
-        assert texts == {"sub!", "well"}, name
+        labels = {text for text in texts if text.startswith("sensitive:")}
+        assert texts - labels == {"sub!", "well"}, name
+        wanted = {f"sensitive:{group['name']}:{net}" for group in cells[name].sensitive for net in group["nets"]}
+        assert labels == wanted, name
         substrate = db.Region(top.shapes(layout.find_layer(40, 0)))
         activ = db.Region(top.shapes(layout.find_layer(1, 0)))
         psd = db.Region(top.shapes(layout.find_layer(14, 0)))

@@ -5,7 +5,7 @@ import sys
 
 import pytest
 
-from hullcheck import sources
+from hullcheck import sources, verilog
 from hullcheck.row import ROW
 from hullcheck.sources import SourceError
 
@@ -137,3 +137,21 @@ def test_latch_without_an_enable_input_fails(root, tmp_path):
     (tmp_path / "hc_slao22_1.spice").write_text((root / "cells" / "dcvsl" / "hc_slao22_1.spice").read_text())
     with pytest.raises(sources.SourceError, match="a latch needs an input as enable"):
         sources.load(tmp_path / "hc_slao22_1.toml")
+
+
+def test_liberty_key_is_true_or_false(root, tmp_path):
+    text = 'liberty = "no"\n' + (root / "cells" / "hc_inv_1.toml").read_text()
+    (tmp_path / "hc_inv_1.toml").write_text(text)
+    (tmp_path / "hc_inv_1.spice").write_text((root / "cells" / "hc_inv_1.spice").read_text())
+    with pytest.raises(sources.SourceError, match="'liberty' must be true or false"):
+        sources.load(tmp_path / "hc_inv_1.toml")
+
+
+def test_a_cell_with_no_liberty_yet_gets_no_specify_block(dcvsl, tmp_path):
+    cell = dcvsl["hc_dcao22_1"]
+    assert cell.liberty is False
+    verilog.write(cell, tmp_path)
+    text = (tmp_path / "hc_dcao22_1.v").read_text()
+    print(text)
+    assert "specify" not in text.replace("no specify block", "")
+    assert "(no Liberty yet)" in text

@@ -305,6 +305,21 @@ def generate(cell):
         draw_pins(canvas, cell, {})
     elif cell.kind == "fill":
         draw_pins(canvas, cell, {})
+    elif cell.layout:
+        from . import drawn
+        try:
+            placement = drawn.placement(cell, cell.layout)
+            terminals = draw_devices(canvas, cell, placement)
+            routes = drawn.routes(cell, cell.layout, terminals)
+        except drawn.DrawnError as error:
+            raise DrawError(str(error)) from None
+        errors = drawn.check(cell, terminals, routes)
+        if errors:
+            raise DrawError(f"{cell.name}: " + "; ".join(errors))
+        pins = draw_metal(canvas, routes)
+        draw_pins(canvas, cell, pins)
+        draw_sensitive_labels(canvas, cell, routes)
+        report = dict(placement.report, routing=routes.report)
     else:
         placement, routes = place_and_route(canvas, cell)
         pins = draw_metal(canvas, routes)

@@ -1,0 +1,209 @@
+# Drawn layouts: the placement and wires that a cell source gives, and the generator's checks of them
+import copy
+
+import pytest
+
+from hullcheck import sources
+from hullcheck.layout import draw, drawn
+
+
+@pytest.fixture
+def twin(dcvsl):
+    return copy.deepcopy(dcvsl["hc_dcao22_1"])
+
+
+def build(cell):
+    """Placement, terminals, routes and the checks' findings of a drawn cell."""
+    layout = draw.new_layout()
+    top = layout.create_cell(cell.name)
+    canvas = draw.Canvas(layout, top)
+    canvas.width = cell.width
+    draw.draw_template(canvas, cell)
+    placement = drawn.placement(cell, cell.layout)
+    terminals = draw.draw_devices(canvas, cell, placement)
+    routes = drawn.routes(cell, cell.layout, terminals)
+    return drawn.check(cell, terminals, routes)
+
+
+def wire(cell, net, first):
+    """The wire of net whose first point is first."""
+    for entry in cell.layout["wire"]:
+        if entry["net"] == net and entry["points"][0] == first:
+            return entry
+    raise KeyError((net, first))
+
+
+def via(cell, net, at):
+    for entry in cell.layout["via"]:
+        if entry["net"] == net and entry["at"] == at:
+            return entry
+    raise KeyError((net, at))
+
+
+def test_the_twin_as_drawn_is_clean(twin):
+    errors = build(twin)
+    print(errors)
+    assert errors == []
+    layout, report = draw.generate(twin)
+    assert report["drawn"] and report["sensitive_spacing_um"] == pytest.approx(1.63)
+    assert report["least_sites"] == 20 and report["sites"] == 21
+
+
+# Placement
+
+def test_gate_pitch_just_under_the_contacted_pitch_fails(twin):
+    rows = twin.layout["nmos"]
+    rows[[entry[0] for entry in rows].index("MNO1")][1] = 8.700       # 0.505 um from MNO2, which shares o
+    with pytest.raises(drawn.DrawnError, match="under the pitch of 0.51"):
+        drawn.placement(twin, twin.layout)
+
+
+def test_first_gate_just_inside_the_side_fails(twin):
+    twin.layout["nmos"][0][1] = 0.760
+    with pytest.raises(drawn.DrawnError, match="must lie within 0.765"):
+        drawn.placement(twin, twin.layout)
+
+
+def test_inner_contact_outside_its_range_fails(twin):
+    twin.layout["windows"]["nmos"] = 9.320
+    with pytest.raises(drawn.DrawnError, match="outside 0.765 to 9.315"):
+        drawn.placement(twin, twin.layout)
+
+
+@pytest.mark.parametrize("pmos,fails", [(5.835, False), (5.840, True)])
+def test_inner_contacts_one_micron_apart(twin, pmos, fails):
+    twin.layout["windows"]["pmos"] = pmos
+    if fails:
+        with pytest.raises(drawn.DrawnError, match="under 1.0 um apart"):
+            drawn.placement(twin, twin.layout)
+    else:
+        drawn.placement(twin, twin.layout)
+
+
+@pytest.mark.parametrize("limit,fails", [(1.630, False), (1.635, True)])
+def test_sensitive_spacing_is_a_hard_limit(twin, monkeypatch, limit, fails):
+    monkeypatch.setattr(sources, "sensitive_spacing", lambda: limit)
+    if fails:
+        with pytest.raises(drawn.DrawnError, match="sensitive pair is 1.63 um apart"):
+            drawn.placement(twin, twin.layout)
+    else:
+        assert drawn.placement(twin, twin.layout).report["sensitive_spacing_um"] == pytest.approx(1.63)
+
+
+def test_width_two_sites_over_the_least_fails(twin):
+    twin.sites = 22
+    with pytest.raises(drawn.DrawnError, match="more than one over the least, 20"):
+        drawn.placement(twin, twin.layout)
+
+
+def test_a_finger_left_out_fails(twin):
+    twin.layout["pmos"] = twin.layout["pmos"][:-1]
+    with pytest.raises(drawn.DrawnError, match="places no MPD"):
+        drawn.placement(twin, twin.layout)
+
+
+@pytest.mark.parametrize("entry", [["MNF", "5.475", True], ["MNF", 5.475], ["MNX", 5.475, True], "MNF"])
+def test_a_garbled_placement_entry_fails(twin, entry):
+    rows = twin.layout["nmos"]
+    rows[[item[0] for item in rows].index("MNF")] = entry
+    with pytest.raises(drawn.DrawnError):
+        drawn.placement(twin, twin.layout)
+
+
+# Wires and contacts
+
+def test_a_diffusion_that_no_metal1_covers_fails(twin):
+    twin.layout["wire"].remove(wire(twin, "DONE", [9.47, 1.16]))
+    with pytest.raises(drawn.DrawnError, match="no Metal1 of net DONE covers"):
+        build(twin)
+
+
+def test_a_wire_of_an_unknown_net_fails(twin):
+    twin.layout["wire"].append({"net": "nothing", "layer": "Metal1", "points": [[1.0, 1.0], [1.0, 2.0]]})
+    with pytest.raises(drawn.DrawnError, match="known net"):
+        build(twin)
+
+
+def test_a_bent_segment_fails(twin):
+    wire(twin, "DONE", [9.47, 3.61])["points"][1] = [9.48, 4.2]
+    with pytest.raises(drawn.DrawnError, match="is not straight"):
+        build(twin)
+
+
+def test_a_pin_with_no_place_fails(twin):
+    del twin.layout["pins"]["DONE"]
+    with pytest.raises(drawn.DrawnError, match="pin DONE has no place"):
+        build(twin)
+
+
+# Checks
+
+def test_metal1_just_inside_m1_b_fails(twin):
+    """The n1 gate strap is 0.18 um from the VSS strap of the inner contact; 0.005 um closer fails."""
+    wire(twin, "n1", [6.495, 1.65])["points"] = [[6.500, 1.65], [6.500, 3.17]]
+    errors = build(twin)
+    print(errors)
+    assert any("Metal1 of VSS and n1 closer than 0.18" in error for error in errors)
+
+
+def test_metal1_just_inside_m1_e_of_a_rail_fails(twin):
+    """m's lane is 0.22 um over the 0.44 um VSS rail (M1.e); 0.005 um lower fails."""
+    wire(twin, "m", [3.33, 0.84])["points"] = [[3.33, 0.84], [3.33, 0.515], [4.71, 0.515], [4.71, 0.84]]
+    errors = build(twin)
+    print(errors)
+    assert any("Metal1 of VSS and m closer than 0.22" in error for error in errors)
+
+
+@pytest.mark.parametrize("lane,fails", [(4.61, False), (4.605, True)])
+def test_metal2_at_and_just_inside_m2_b(twin, lane, fails):
+    """n2's lane over the PMOS row lies 0.22 um above REQ's; at 0.21 um it passes, at 0.205 um it fails."""
+    wire(twin, "n2", [1.665, 4.62])["points"] = [[1.665, lane], [5.5, lane], [5.5, 3.05], [7.175, 3.05]]
+    via(twin, "n2", [1.665, 4.62])["at"] = [1.665, lane]
+    wire(twin, "n2", [1.665, 0.84])["points"] = [[1.665, 0.84], [1.665, lane]]
+    errors = build(twin)
+    print(errors)
+    assert any("Metal2 of REQ and n2 closer than 0.21" in error for error in errors) == fails
+    if not fails:
+        assert errors == []
+
+
+def test_a_net_in_two_pieces_fails(twin):
+    twin.layout["wire"].remove(wire(twin, "n1", [4.02, 2.6]))
+    errors = build(twin)
+    print(errors)
+    assert "net n1 is in 2 pieces" in errors
+
+
+def test_a_via1_off_its_metal2_fails(twin):
+    """A Via1 moved off the end of its Metal2 joins only its own pads to the Metal1 strap."""
+    via(twin, "Q", [7.56, 2.52])["at"] = [7.56, 3.0]
+    errors = build(twin)
+    print(errors)
+    assert "net Q is in 2 pieces" in errors
+
+
+def test_metal1_under_its_least_area_fails(twin):
+    twin.layout["wire"].remove(wire(twin, "n2", [3.585, 3.17]))
+    errors = build(twin)
+    print(errors)
+    assert any("Metal1 of n2 at (3.44, 3.04) is under its least area" in error for error in errors)
+
+
+@pytest.mark.parametrize("top,fails", [(3.74, False), (3.745, True)])
+def test_metal2_at_and_just_inside_a_pins_access(twin, top, fails):
+    """o's Metal2 rises towards pin Q's landing points over the PMOS row: 0.21 um under the 0.72 um
+    Metal2 that reaches them passes, 0.205 um fails."""
+    wire(twin, "o", [7.94, 3.66])["points"] = [[7.94, top], [7.94, 2.94], [9.215, 2.94]]
+    errors = build(twin)
+    print(errors)
+    assert any("Metal2 of o lies within M2.b of pin Q's access" in error for error in errors) == fails
+    if not fails:
+        assert errors == []
+
+
+def test_a_layout_that_is_not_a_table_fails(root, tmp_path):
+    text = 'layout = "drawn"\n' + (root / "cells" / "hc_inv_1.toml").read_text()
+    (tmp_path / "hc_inv_1.toml").write_text(text)
+    (tmp_path / "hc_inv_1.spice").write_text((root / "cells" / "hc_inv_1.spice").read_text())
+    with pytest.raises(sources.SourceError, match="'layout' must be a table"):
+        sources.load(tmp_path / "hc_inv_1.toml")

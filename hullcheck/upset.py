@@ -214,14 +214,16 @@ def kit_pair(netlists):
     return Circuit(PAIR, inputs, ["Y"], devices + more_devices, capacitors + more_capacitors)
 
 
-def hand_circuit():
-    """An ideal 10 fF capacitor holding 1, with no restoring device and no load."""
-    # A 1e18 ohm tie to VDD gives ngspice its DC point and moves less than 1e-27 C in a run.
+def hand_circuit(direction="n"):
+    """An ideal 10 fF capacitor with no restoring device and no load, holding 1 and struck out of the node
+    (direction n, the study's figure), or holding 0 and struck into it (direction p)."""
+    # A 1e18 ohm tie to the held rail gives ngspice its DC point and moves less than 1e-27 C in a run.
+    held, rail = (1, "VDD") if direction == "n" else (0, "VSS")
     circuit = Circuit(HAND, [], ["X"], capacitors=[("Chold", "X", "VSS", HAND_CAP_F)],
-                      other=[["Rtie", "X", "VDD", f"{HAND_TIE_OHM:g}"]], loaded=False, held={"X": 1},
+                      other=[["Rtie", "X", rail, f"{HAND_TIE_OHM:g}"]], loaded=False, held={"X": held},
                       vdd=HAND_VDD)
     circuit.groups = {"X": [[0]]}
-    circuit.strikes = [Strike("X", "n", 0, [0], HAND_CAP_F * 1e15 * HAND_VDD / 2)]
+    circuit.strikes = [Strike("X", direction, 0, [0], HAND_CAP_F * 1e15 * HAND_VDD / 2)]
     return circuit
 
 

@@ -133,3 +133,15 @@ def test_hand_check(name, tmp_path):
     found = results[0]["charge_fc"]
     print(f"upset test: hand check {found:.3f} fC against {expected_fc:.3f} fC", flush=True)
     assert abs(found / expected_fc - 1) <= 0.02
+
+
+@pytest.mark.ngspice
+def test_hand_check_struck_into_the_node(tt, tmp_path):
+    """The same capacitor holding 0 and struck with charge driven in from VDD upsets at C VDD / 2 too; a
+    strike of the p direction that drew charge out would push it below VSS and never upset."""
+    expected_fc = 10e-15 * 1.2 / 2 * 1e15
+    results = searched(upset.hand_circuit("p"), tt, tmp_path)
+    found = results[0]["charge_fc"]
+    print(f"upset test: hand check into the node {found} fC against {expected_fc:.3f} fC", flush=True)
+    assert results[0]["direction"] == "p"
+    assert found != ">1000" and abs(found / expected_fc - 1) <= 0.02

@@ -557,24 +557,58 @@ Layout of ``hc_dcao22_1``
 
 The router found no route for the twin, so its placement and wires are
 drawn in its source (Drawn layouts). The tree is one diffusion in the order
-B2 B1 A1 A2 B2_N A2_N A1_N B1_N REQ, with n2 and n1 each rising on a Metal1
-column between two gates 0.84 and 0.87 um apart, over which no pin stands;
-the eight operand pins stand on the gates' own tracks in the channel. f joins
-its three regions on a Metal2 lane over the NMOS row and m its two on a Metal1
-lane under it. The output inverters share a VSS column that carries the inner
-p+ contact; the NOR and DONE's inverter share their diffusion, with the gates
-of Q_N, Q and o over each other in both rows and joined by straps. The pins of
-Q_N, Q and DONE stand over the PMOS row. The smallest (n1, n2) spacing is
-1.63 um, in both rows; the goal of 2 um is not reached, because in the
-one-diffusion tree only the regions t1, f and m lie between n2 and n1, and
-the NMOS row has 0.10 um to spare at 21 sites.
+REQ B2 B1 A1 A2 B2_N A2_N A1_N B1_N, with n2 and n1 each rising on a Metal1
+column between two gates 0.81 and 0.87 um apart, over which no pin stands;
+the eight operand pins and REQ's stand on the gates' own tracks in the
+channel, REQ's at the left end. f joins its three regions on a Metal2 lane
+over the NMOS row and m its two on a Metal1 lane under it. In the PMOS row the
+two precharge devices stand between the rails' columns, joined on the gate
+row, and the keepers outside them; the keeper links run over the PMOS row,
+and REQ reaches MP2 on a Metal2 lane under the PMOS gates, so that REQ runs
+beside neither rail. The output inverters share a VSS column that carries
+the inner p+ contact; the NOR and DONE's inverter share their diffusion, with
+the gates of Q_N, Q and o over each other in both rows and joined by straps.
+The pins of Q_N, Q and DONE stand over the PMOS row. The smallest (n1, n2)
+spacing is 1.63 um, in both rows; the goal of 2 um is not reached, because in
+the one-diffusion tree only the regions t1, f and m lie between n2 and n1, and
+the NMOS row has 0.13 um to spare at 21 sites.
 
-In a run of this session (not in CI), the drawn cell passed the kit's DRC
-(no density) and the kit's LVS, and signoff's drc, abutment, lvs, pex, lef,
-original and logic; with one instance of it in the block, OpenROAD reached
-all twelve pins and signoff's routed check passed. The block merge stretches
-the Metal2 and Metal3 pads that the detailed router leaves under their least
-area, and does so away from a neighbour where the middle has no room.
+The layout was checked by runs of this session, which are not part of CI. An
+earlier drawing, which ran REQ's Metal2 over the PMOS row between the keeper
+links, was put in the library on the branch ``dcvsl-library`` at commit
+4781350: it passed the kit's DRC (no density) and LVS and signoff's drc,
+abutment, lvs, pex, lef, original and logic, and with one instance of it in
+the block OpenROAD reached all twelve pins and signoff's routed check passed.
+On its extracted netlist the evaluate-twice testbench found a rail overshoot
+of 106 mV at tt and 134 mV at ss, over the specification's 100 mV: REQ
+coupled 0.67 fF into n1 and 0.91 fF into n2, and lifted the floating rails as
+it rose. The drawing in the source keeps REQ away from both rails (0.20 and
+0.12 fF). It passed the kit's DRC and LVS, and on the netlist that
+``signoff extract`` wrote from it the testbench gave:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 16 21 21 21 21
+
+   * - Corner
+     - lead_ps
+     - rails_margin_v
+     - rail_overshoot_mv
+     - limits met
+   * - tt
+     - 74.9
+     - 0.483
+     - 36.6
+     - all
+   * - ss
+     - 123.4
+     - 0.438
+     - 45.3
+     - all
+
+The block merge stretches the Metal2 and Metal3 pads that the detailed router
+leaves under their least area, and does so away from a neighbour where the
+middle has no room.
 
 Its Metal2 crosses the tracks of all twelve pins outside their access, which
 ``tests/test_route.py`` refuses for a library cell. With twelve pins on 19 of

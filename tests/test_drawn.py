@@ -53,7 +53,7 @@ def test_the_twin_as_drawn_is_clean(twin):
 
 def test_gate_pitch_just_under_the_contacted_pitch_fails(twin):
     rows = twin.layout["nmos"]
-    rows[[entry[0] for entry in rows].index("MNO1")][1] = 8.700       # 0.505 um from MNO2, which shares o
+    rows[[entry[0] for entry in rows].index("MNO1")][1] = 8.670       # 0.505 um from MNO2, which shares o
     with pytest.raises(drawn.DrawnError, match="under the pitch of 0.51"):
         drawn.placement(twin, twin.layout)
 
@@ -70,7 +70,7 @@ def test_inner_contact_outside_its_range_fails(twin):
         drawn.placement(twin, twin.layout)
 
 
-@pytest.mark.parametrize("pmos,fails", [(5.835, False), (5.840, True)])
+@pytest.mark.parametrize("pmos,fails", [(5.805, False), (5.810, True)])
 def test_inner_contacts_one_micron_apart(twin, pmos, fails):
     twin.layout["windows"]["pmos"] = pmos
     if fails:
@@ -113,7 +113,7 @@ def test_a_garbled_placement_entry_fails(twin, entry):
 # Wires and contacts
 
 def test_a_diffusion_that_no_metal1_covers_fails(twin):
-    twin.layout["wire"].remove(wire(twin, "DONE", [9.47, 1.16]))
+    twin.layout["wire"].remove(wire(twin, "DONE", [9.44, 1.16]))
     with pytest.raises(drawn.DrawnError, match="no Metal1 of net DONE covers"):
         build(twin)
 
@@ -125,7 +125,7 @@ def test_a_wire_of_an_unknown_net_fails(twin):
 
 
 def test_a_bent_segment_fails(twin):
-    wire(twin, "DONE", [9.47, 3.61])["points"][1] = [9.48, 4.2]
+    wire(twin, "DONE", [9.44, 3.61])["points"][1] = [9.45, 4.2]
     with pytest.raises(drawn.DrawnError, match="is not straight"):
         build(twin)
 
@@ -140,7 +140,7 @@ def test_a_pin_with_no_place_fails(twin):
 
 def test_metal1_just_inside_m1_b_fails(twin):
     """The n1 gate strap is 0.18 um from the VSS strap of the inner contact; 0.005 um closer fails."""
-    wire(twin, "n1", [6.495, 1.65])["points"] = [[6.500, 1.65], [6.500, 3.17]]
+    wire(twin, "n1", [6.465, 1.65])["points"] = [[6.470, 1.65], [6.470, 3.17]]
     errors = build(twin)
     print(errors)
     assert any("Metal1 of VSS and n1 closer than 0.18" in error for error in errors)
@@ -148,27 +148,27 @@ def test_metal1_just_inside_m1_b_fails(twin):
 
 def test_metal1_just_inside_m1_e_of_a_rail_fails(twin):
     """m's lane is 0.22 um over the 0.44 um VSS rail (M1.e); 0.005 um lower fails."""
-    wire(twin, "m", [3.33, 0.84])["points"] = [[3.33, 0.84], [3.33, 0.515], [4.71, 0.515], [4.71, 0.84]]
+    wire(twin, "m", [3.81, 0.84])["points"] = [[3.81, 0.84], [3.81, 0.515], [5.19, 0.515], [5.19, 0.84]]
     errors = build(twin)
     print(errors)
     assert any("Metal1 of VSS and m closer than 0.22" in error for error in errors)
 
 
-@pytest.mark.parametrize("lane,fails", [(4.61, False), (4.605, True)])
-def test_metal2_at_and_just_inside_m2_b(twin, lane, fails):
-    """n2's lane over the PMOS row lies 0.22 um above REQ's; at 0.21 um it passes, at 0.205 um it fails."""
-    wire(twin, "n2", [1.665, 4.62])["points"] = [[1.665, lane], [5.5, lane], [5.5, 3.05], [7.175, 3.05]]
-    via(twin, "n2", [1.665, 4.62])["at"] = [1.665, lane]
-    wire(twin, "n2", [1.665, 0.84])["points"] = [[1.665, 0.84], [1.665, lane]]
+@pytest.mark.parametrize("x,fails", [(4.91, False), (4.905, True)])
+def test_metal2_at_and_just_inside_m2_b(twin, x, fails):
+    """n2's Metal2 down to the gate of MPK1 lies 0.21 um from the end of n1's lane over the PMOS row; 0.005 um
+    closer fails."""
+    wire(twin, "n2", [4.91, 4.62])["points"] = [[x, 4.62], [x, 3.17]]
+    via(twin, "n2", [4.91, 3.17])["at"] = [x, 3.17]
     errors = build(twin)
     print(errors)
-    assert any("Metal2 of REQ and n2 closer than 0.21" in error for error in errors) == fails
+    assert any("Metal2 of n1 and n2 closer than 0.21" in error for error in errors) == fails
     if not fails:
         assert errors == []
 
 
 def test_a_net_in_two_pieces_fails(twin):
-    twin.layout["wire"].remove(wire(twin, "n1", [4.02, 2.6]))
+    twin.layout["wire"].remove(wire(twin, "n1", [4.50, 2.6]))
     errors = build(twin)
     print(errors)
     assert "net n1 is in 2 pieces" in errors
@@ -176,24 +176,24 @@ def test_a_net_in_two_pieces_fails(twin):
 
 def test_a_via1_off_its_metal2_fails(twin):
     """A Via1 moved off the end of its Metal2 joins only its own pads to the Metal1 strap."""
-    via(twin, "Q", [7.56, 2.52])["at"] = [7.56, 3.0]
+    via(twin, "Q", [7.53, 2.52])["at"] = [7.53, 3.0]
     errors = build(twin)
     print(errors)
     assert "net Q is in 2 pieces" in errors
 
 
 def test_metal1_under_its_least_area_fails(twin):
-    twin.layout["wire"].remove(wire(twin, "n2", [3.585, 3.17]))
+    twin.layout["wire"].remove(wire(twin, "n1", [1.755, 3.17]))
     errors = build(twin)
     print(errors)
-    assert any("Metal1 of n2 at (3.44, 3.04) is under its least area" in error for error in errors)
+    assert any("Metal1 of n1 at (1.61, 3.04) is under its least area" in error for error in errors)
 
 
 @pytest.mark.parametrize("top,fails", [(3.74, False), (3.745, True)])
 def test_metal2_at_and_just_inside_a_pins_access(twin, top, fails):
     """o's Metal2 rises towards pin Q's landing points over the PMOS row: 0.21 um under the 0.72 um
     Metal2 that reaches them passes, 0.205 um fails."""
-    wire(twin, "o", [7.94, 3.66])["points"] = [[7.94, top], [7.94, 2.94], [9.215, 2.94]]
+    wire(twin, "o", [7.91, 3.66])["points"] = [[7.91, top], [7.91, 2.94], [9.185, 2.94]]
     errors = build(twin)
     print(errors)
     assert any("Metal2 of o lies within M2.b of pin Q's access" in error for error in errors) == fails

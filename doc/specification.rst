@@ -583,8 +583,11 @@ On its extracted netlist the evaluate-twice testbench found a rail overshoot
 of 106 mV at tt and 134 mV at ss, over the specification's 100 mV: REQ
 coupled 0.67 fF into n1 and 0.91 fF into n2, and lifted the floating rails as
 it rose. The drawing in the source keeps REQ away from both rails (0.20 and
-0.12 fF). It passed the kit's DRC and LVS, and on the netlist that
-``signoff extract`` wrote from it the testbench gave:
+0.12 fF). It passed the kit's DRC and LVS; on the branch
+``dcvsl-library-v8`` at commit 6ecf65f, which puts it in the library and the
+block, it passed signoff's drc, abutment, lvs, pex, lef, original, logic and
+routed; and on the netlist that ``signoff extract`` wrote from it the
+testbench gave:
 
 .. list-table::
    :header-rows: 1

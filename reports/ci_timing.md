@@ -1,39 +1,39 @@
 # CI timing
 
-The figures come from two clean-clone runs of `.ci/run` with an empty HOME. The run on all eight cores of the machine was at commit eb01e1e ("Critical-charge report of tt and ss, README on the study and the testbench"), while a router experiment took one or two of the cores. The run pinned to two cores with `taskset -c 0,1` was at commit 4107a6b, which changes only the specification's text and the pending list after eb01e1e. Times are wall seconds, read from the `make:` step lines, the characteriser's summary and signoff's own report.
+The figures come from two clean-clone runs of `.ci/run` with an empty HOME, both at commit 3ced7fa ("Specification: the checks of the drawn twin on its evidence branch"). The run on all eight cores shared the machine only with one OpenSTA run of a few seconds. The run pinned to two cores with `taskset -c 0,1` followed it. Times are wall seconds, read from the `make:` step lines, the characteriser's summary and signoff's own report.
 
 | step | 8 cores | 2 cores |
 |---|---|---|
-| install, venv | 34 | 30 |
-| cells and LEF (seven cells, placement and routing) | 8 | 9 |
+| install, venv | 42 | 41 |
+| cells and LEF (seven cells, placement and routing) | 10 | 11 |
 | extraction | 2 | 4 |
-| characterisation, tt and ss | 18 | 60 |
+| characterisation, tt and ss | 21 | 74 |
 | Verilog, kit gate extraction | 3 | 5 |
-| block: flow, parasitics, timing, row check, GDS, decks | 13 | 15 |
-| pytest (233 tests) | 414 | 604 |
-| kit LVS of the seven cells | 12 | 43 |
-| decks on the library | 14 | 20 |
-| kit scan (84 cells) | 34 | 47 |
-| `signoff run`, whole | 304 | 950 |
-| whole `.ci/run` | 859 | 1791 |
+| block: flow, parasitics, timing, row check, GDS, decks | 20 | 19 |
+| pytest (269 tests) | 533 | 647 |
+| kit LVS of the seven cells | 13 | 39 |
+| decks on the library | 17 | 17 |
+| kit scan (84 cells) | 46 | 40 |
+| `signoff run`, whole | 358 | 1147 |
+| whole `.ci/run` | 1076 | 1862 |
 
-The characteriser ran 980 transients, 490 at each corner. On eight cores that took 116 s of ngspice, 0.119 core-s a transient, in 17 s of wall time, 1.16 times the ngspice time shared out over the cores. On two cores it took 114 s of ngspice, 0.116 core-s a transient, in 58 s, 1.03 times.
+The characteriser ran 980 transients, 490 at each corner. On eight cores that took 127.9 s of ngspice, 0.131 core-s a transient, in 19.6 s of wall time, 1.23 times the ngspice time shared out over the cores. On two cores it took 143.4 s of ngspice, 0.146 core-s a transient, in 72.6 s, 1.01 times.
 
-pytest grew by 33 tests and about 120 s on eight cores since the runs at c5f3c69 and 78bb992. The new tests place the two DCVSL cells (about 20 s each), run the evaluate-twice testbench on both schematics at tt and ss (16 transients, about 230 core-s) and check its lead against a second simulation.
+pytest has 269 tests, 36 more than at eb01e1e. This session added 34: the drawn-layout checks (28 cases, about 2 s in all), three more cases of the block merge's pad growth, two of the Liberty key of a cell not yet characterised, and a hand check of the critical-charge study struck into the node (one ngspice search). Most of pytest's time is still the placement of the two DCVSL cells and the evaluate-twice testbench on their schematics.
 
 signoff's time for each check in the same runs. The checks run side by side, so on two cores the times overlap:
 
 | check | 8 cores | 2 cores |
 |---|---|---|
-| drc (seven cells) | 26 | 108 |
-| abutment | 46 | 157 |
-| lvs | 2 | 7 |
-| pex | 2 | 7 |
-| logic | 20 | 734 |
-| arcs | 26 | 746 |
-| routed (block DRC and LVS) | 22 | 715 |
-| spec (the critical-charge study at tt and ss) | 231 | 822 |
-| faults (three, each rebuilding one cell) | 72 | 125 |
-| lock, lef, original, liberty, rebuilt | 3 | 5 |
+| drc (seven cells) | 43 | 109 |
+| abutment | 53 | 263 |
+| lvs | 2 | 6 |
+| pex | 2 | 6 |
+| logic | 52 | 646 |
+| arcs | 56 | 667 |
+| routed (block DRC and LVS) | 63 | 171 |
+| spec (the critical-charge study at tt and ss) | 274 | 823 |
+| faults (three, each rebuilding one cell) | 86 | 134 |
+| lock, lef, original, liberty, rebuilt | 4 | 4 |
 
-The critical-charge study takes about 2,000 transients a corner at 0.25 to 0.28 core-s each, about 1,000 core-s for both corners. On two cores it sets the length of signoff's run. Both runs ended in `SIGNOFF PASS hullcheck: 14 passed; not applicable: goals`.
+The critical-charge study ran 2,037 transients at tt and 1,961 at ss in these runs. On two cores it sets the length of signoff's run. Both runs ended in `SIGNOFF PASS hullcheck: 14 passed; not applicable: goals`.

@@ -35,9 +35,9 @@ Each cell is generated from two sources in `cells/`. `NAME.toml` gives the devic
 
 The areas are the LEF sizes that `python -m hullcheck report` writes into `reports/cells.md`, which names the build that made it, with each cell's least width and solver figures. The kit's areas are the sizes in its LEF.
 
-A placement solver (OR-Tools CP-SAT) orders and flips the fingers of each row, sharing diffusion where it can, and a grid router joins the nets in Metal1. Rows of more than eight fingers are ordered by a seeded annealing search instead, and a cell wider than 6 um gets an inner ring contact strapped to its rail in each row.
+A placement solver (OR-Tools CP-SAT) orders and flips the fingers of each row, sharing diffusion where it can, and a grid router joins the nets in Metal1. Rows of more than eight fingers are ordered by a seeded annealing search instead, and a cell wider than 6 um gets an inner ring contact strapped to its rail in each row. A cell source may instead give its placement and every wire in a `[layout]` table, which the generator draws and checks (specification, section Drawn layouts).
 
-The DCVSL AO22 pair, `hc_slao22_1` and `hc_dcao22_1`, has its sources and schematics in `cells/dcvsl/`. Both place, but neither routes yet, so they are not in the library. You can run their evaluate-twice testbench on a schematic or netlist by hand:
+The DCVSL AO22 pair, `hc_slao22_1` and `hc_dcao22_1`, has its sources and schematics in `cells/dcvsl/`, outside the library. The router routes neither. `hc_dcao22_1` has a drawn layout, but its Metal2 crosses the Metal2 tracks of its pins away from their landing points, which the library's rule does not allow; `hc_slao22_1` has no layout yet. You can run their evaluate-twice testbench on a schematic or netlist by hand:
 
 ```
 .venv/bin/python -m hullcheck.twice --netlist cells/dcvsl/hc_slao22_1.spice --corner tt

@@ -57,7 +57,7 @@ class Cell:
     sensitive: list = field(default_factory=list)
     latch: dict = field(default_factory=dict)
     layout: dict = field(default_factory=dict)
-    liberty: bool = True          # false: not characterised yet, so no Liberty group and no specify delays
+    liberty: bool = True          # false: not characterised yet, so its Verilog model has no specify block
     path: Path = None
 
     @property

@@ -115,24 +115,18 @@ def pieces(layout, top, number=(10, 0)):
                   for polygon in db.Region(top.shapes(layout.layer(*number))).merged().each())
 
 
-def test_small_metal2_pad_grows_to_the_least_area(root):
+@pytest.mark.parametrize("neighbour,grown", [
+    ((2000, 0, 2210, 1000), ("0", "-200", "210", "490")),      # far away: centred on the pad
+    ((0, 500, 210, 1500), ("0", "-400", "210", "290")),        # 0.21 um above: no room upwards, grown down
+])
+def test_small_metal2_pad_grows_to_the_least_area(root, neighbour, grown):
     def2gds = load_def2gds(root)
-    layout, top = metal_layout((0, 0, 210, 290), (2000, 0, 2210, 1000))
+    layout, top = metal_layout((0, 0, 210, 290), neighbour)
     assert def2gds.grow_pads(layout, top, "Metal2", (10, 0), True) == 1
     found = pieces(layout, top)
     print(found)
     assert 144000 <= found[0][0] < 150000
-    assert found[0][1] == ("0", "-200", "210", "490")     # centred on the pad
-
-
-def test_small_metal2_pad_grows_away_from_a_neighbour(root):
-    """A piece 0.21 um above the pad leaves no room upwards, so the pad grows downwards."""
-    def2gds = load_def2gds(root)
-    layout, top = metal_layout((0, 0, 210, 290), (0, 500, 210, 1500))
-    assert def2gds.grow_pads(layout, top, "Metal2", (10, 0), True) == 1
-    found = pieces(layout, top)
-    print(found)
-    assert found[0][1] == ("0", "-400", "210", "290")
+    assert found[0][1] == grown
 
 
 def test_small_metal2_pad_without_room_fails(root):

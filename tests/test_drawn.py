@@ -199,11 +199,3 @@ def test_metal2_at_and_just_inside_a_pins_access(twin, top, fails):
     assert any("Metal2 of o lies within M2.b of pin Q's access" in error for error in errors) == fails
     if not fails:
         assert errors == []
-
-
-def test_a_layout_that_is_not_a_table_fails(root, tmp_path):
-    text = 'layout = "drawn"\n' + (root / "cells" / "hc_inv_1.toml").read_text()
-    (tmp_path / "hc_inv_1.toml").write_text(text)
-    (tmp_path / "hc_inv_1.spice").write_text((root / "cells" / "hc_inv_1.spice").read_text())
-    with pytest.raises(sources.SourceError, match="'layout' must be a table"):
-        sources.load(tmp_path / "hc_inv_1.toml")

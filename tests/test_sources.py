@@ -139,11 +139,13 @@ def test_latch_without_an_enable_input_fails(root, tmp_path):
         sources.load(tmp_path / "hc_slao22_1.toml")
 
 
-def test_liberty_key_is_true_or_false(root, tmp_path):
-    text = 'liberty = "no"\n' + (root / "cells" / "hc_inv_1.toml").read_text()
+@pytest.mark.parametrize("line,message", [('layout = "drawn"', "'layout' must be a table"),
+                                          ('liberty = "no"', "'liberty' must be true or false")])
+def test_a_garbled_layout_or_liberty_key_fails(root, tmp_path, line, message):
+    text = line + "\n" + (root / "cells" / "hc_inv_1.toml").read_text()
     (tmp_path / "hc_inv_1.toml").write_text(text)
     (tmp_path / "hc_inv_1.spice").write_text((root / "cells" / "hc_inv_1.spice").read_text())
-    with pytest.raises(sources.SourceError, match="'liberty' must be true or false"):
+    with pytest.raises(sources.SourceError, match=message):
         sources.load(tmp_path / "hc_inv_1.toml")
 
 

@@ -18,10 +18,6 @@ def library_name(corner):
 def characterize(cells_folder, netlists, lef_folder, out, jobs=None):
     """Characterise every logic cell at every corner and write one Liberty file a corner."""
     cells = sources.load_all(cells_folder)
-    for cell in cells:
-        if not cell.liberty:
-            print(f"characterise: {cell.name} left out, its source says liberty = false", flush=True)
-    cells = [cell for cell in cells if cell.liberty]
     logic_cells = [cell for cell in cells if cell.kind == "logic"]
     start = time.perf_counter()
     corners, grids, results = run.run_all(logic_cells, netlists, Path(out) / "runs", jobs)

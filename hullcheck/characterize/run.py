@@ -2,7 +2,6 @@
 
 import os
 import re
-import shutil
 import subprocess
 import time
 from concurrent.futures import ThreadPoolExecutor
@@ -10,7 +9,7 @@ from dataclasses import dataclass, field
 from pathlib import Path
 
 from . import bench, logic
-from .. import KitFileError, kit_file
+from .. import KitFileError, ToolError, ngspice_folder
 
 MEASURES = ("d1", "d2", "s1", "s2", "e1", "e2", "q1", "q2", "v1", "v2")
 _VALUE = re.compile(r"^\s*(\w+)\s*=\s*([-+]?[0-9.]+(?:[eE][-+]?[0-9]+)?)(?=\s|$)")
@@ -75,15 +74,11 @@ def run_one(cell, corner, netlist, folder, slews, loads, arcs=None, leakage=True
     arcs = logic.arcs(cell) if arcs is None else arcs
     text, points = bench.deck(cell, corner, netlist.resolve(), arcs, slews, loads, leakage)
     folder = Path(folder)
-    folder.mkdir(parents=True, exist_ok=True)
-    (folder / "deck.sp").write_text(text)
     try:
-        shutil.copy(kit_file("the kit's ngspice set-up", "libs.tech", "ngspice", ".spiceinit"), folder / ".spiceinit")
-    except KitFileError as error:
+        environment = ngspice_folder(folder)
+    except (KitFileError, ToolError) as error:
         raise CharacterizeError(str(error)) from None
-    if shutil.which("ngspice") is None:
-        raise CharacterizeError("ngspice is not on PATH")
-    environment = dict(os.environ, PDK="ihp-sg13g2", OMP_NUM_THREADS="1")
+    (folder / "deck.sp").write_text(text)
     start = time.perf_counter()
     result = subprocess.run(["ngspice", "-b", "deck.sp"], cwd=folder, capture_output=True, text=True,
                             env=environment)

@@ -3,7 +3,7 @@
 import klayout.db as db
 
 from ..row import DBU, LAYERS, ROW, RULES, SIDE_KEEPOUT
-from . import route, rules
+from . import drawn, route, rules
 from .place import place
 
 CONTACT = RULES["Cnt.a"]
@@ -286,6 +286,20 @@ def place_and_route(canvas, cell):
     raise DrawError(f"{cell.name}: none of {MAX_PLACEMENTS} placements routes; the best one: {tried[0]}")
 
 
+def drawn_layout(canvas, cell):
+    """The placement and routes that the cell source draws, checked (layout/drawn.py)."""
+    try:
+        placement = drawn.placement(cell, cell.layout)
+        terminals = draw_devices(canvas, cell, placement)
+        routes = drawn.routes(cell, cell.layout, terminals)
+    except drawn.DrawnError as error:
+        raise DrawError(str(error)) from None
+    errors = drawn.check(cell, terminals, routes)
+    if errors:
+        raise DrawError(f"{cell.name}: " + "; ".join(errors))
+    return placement, routes
+
+
 def new_layout():
     layout = db.Layout()
     layout.dbu = DBU
@@ -305,23 +319,8 @@ def generate(cell):
         draw_pins(canvas, cell, {})
     elif cell.kind == "fill":
         draw_pins(canvas, cell, {})
-    elif cell.layout:
-        from . import drawn
-        try:
-            placement = drawn.placement(cell, cell.layout)
-            terminals = draw_devices(canvas, cell, placement)
-            routes = drawn.routes(cell, cell.layout, terminals)
-        except drawn.DrawnError as error:
-            raise DrawError(str(error)) from None
-        errors = drawn.check(cell, terminals, routes)
-        if errors:
-            raise DrawError(f"{cell.name}: " + "; ".join(errors))
-        pins = draw_metal(canvas, routes)
-        draw_pins(canvas, cell, pins)
-        draw_sensitive_labels(canvas, cell, routes)
-        report = dict(placement.report, routing=routes.report)
     else:
-        placement, routes = place_and_route(canvas, cell)
+        placement, routes = drawn_layout(canvas, cell) if cell.layout else place_and_route(canvas, cell)
         pins = draw_metal(canvas, routes)
         draw_pins(canvas, cell, pins)
         draw_sensitive_labels(canvas, cell, routes)

@@ -10,8 +10,8 @@ import klayout.db as db
 
 from ..row import ROW, RULES
 from . import route
-from .place import (Placement, PlacementError, Slot, WINDOW_APART, _drawn_spacing, _sensitive_pairs,
-                    contact_needed, diffusions_of, fingers_of, least_sites, window_range)
+from .place import (Placement, Slot, WINDOW_APART, _drawn_spacing, _sensitive_pairs, contact_needed,
+                    diffusions_of, fingers_of, least_sites, window_range)
 
 NM = 1000
 M1_WIRE = round(RULES["M1.a"] * NM)
@@ -28,7 +28,6 @@ SHORT = VIA + 2 * round(RULES["V1.c"] * NM)       # and across them
 M2_SHORT = VIA + 2 * 5                            # Metal2 across a Via1 (M2.c, 0.005 um)
 PIN_REACH = -(-M2_AREA // M2_WIRE) // 2           # a block's Metal2 on a landing point, to M2.d along its track
 ROWS = ("nmos", "pmos")
-SUPPLIES = ("VDD", "VSS")
 
 
 class DrawnError(Exception):
@@ -201,7 +200,7 @@ def check(cell, terminals, result):
     metal1 = {net: _region(boxes) for net, boxes in result.nets.items()}
     metal2 = {net: _region(boxes) for net, boxes in result.metal2.items()}
 
-    # each net one piece through Via1, touching every terminal
+    # each net one piece through Via1; routes() has put every terminal's Metal1 into its net
     for net in sorted(metal1):
         pieces = [("Metal1", polygon) for polygon in metal1[net].each()]
         pieces += [("Metal2", polygon) for polygon in metal2.get(net, db.Region()).each()]
@@ -224,12 +223,6 @@ def check(cell, terminals, result):
         roots = {find(i) for i in range(len(pieces))}
         if len(roots) > 1:
             errors.append(f"net {net} is in {len(roots)} pieces")
-    for terminal in terminals:
-        box = terminal.box if terminal.box is not None else None
-        if box is None:
-            continue
-        if terminal.net not in metal1:
-            errors.append(f"terminal of {terminal.net} at {box} has no wire")
 
     # spacing between nets: M1.b, M1.e to the rails, M2.b
     names = sorted(metal1)

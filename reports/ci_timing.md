@@ -19,7 +19,7 @@ The figures come from two clean-clone runs of `.ci/run` with an empty HOME, both
 
 The characteriser ran 980 transients, 490 at each corner. On eight cores that took 127.9 s of ngspice, 0.131 core-s a transient, in 19.6 s of wall time, 1.23 times the ngspice time shared out over the cores. On two cores it took 143.4 s of ngspice, 0.146 core-s a transient, in 72.6 s, 1.01 times.
 
-pytest has 269 tests, 36 more than at eb01e1e. This session added 34: the drawn-layout checks (28 cases, about 2 s in all), three more cases of the block merge's pad growth, two of the Liberty key of a cell not yet characterised, and a hand check of the critical-charge study struck into the node (one ngspice search). Most of pytest's time is still the placement of the two DCVSL cells and the evaluate-twice testbench on their schematics.
+pytest has 269 tests, 36 more than at eb01e1e. This session added 34: the drawn-layout checks (27 cases, about 2 s in all), three more cases of the block merge's pad growth, a garbled `layout` or `liberty` key in a cell source (two cases), the Verilog model of a cell not yet characterised, and a hand check of the critical-charge study struck into the node (one ngspice search). Most of pytest's time is still the placement of the two DCVSL cells and the evaluate-twice testbench on their schematics.
 
 signoff's time for each check in the same runs. The checks run side by side, so on two cores the times overlap:
 

@@ -712,7 +712,7 @@ judge). It prints a line as each deck starts and its time as it ends. It
 exits 0 when the layout is clean, 1 on any violation and 2 when a deck cannot
 run. A missing or unreadable file, a cell that is used but not defined, a
 cell that is not there, a ``sensitive:`` label that is garbled, repeated
-within one cell or without its partner, a line of the kit's netlist that does
+or without its partner, a line of the kit's netlist that does
 not parse, and a deck that crashes each give a message and exit 2. The report
 named by ``--report`` is removed before the run, so a report on disk always
 belongs to the last run. Each run works in a folder of its own under
@@ -819,10 +819,17 @@ in Metal1 passes signoff's LVS and is a case of TAP.net.
 
 ``sensitive.lvs`` extracts connectivity (Activ through Cont, Metal1, Via1 and
 Metal2), maps the ``sensitive:`` labels to nets and measures the spacing of
-the two nets' source and drain regions. Pairs belong to one placement of the
-cell that holds the labels, so a cell used many times, turned, mirrored or
-in an array, forms its pairs once for each placement, and each finding names
-the placement (``CELL@X,Y``, the origin of the placed cell in um).
+the two nets' source and drain regions. A pair of a group is formed in the
+lowest cell that holds labels of both nets, once for each placement of that
+cell in the top cell. A cell used many times, turned, mirrored or in an array,
+therefore forms its pairs once for each placement, and a pair whose two labels
+lie in different child cells is formed in their parent. Each finding names
+the placement (``CELL@X,Y``, the origin of the placed cell in um). The
+regions of a net are taken from the whole top cell, so wiring above the
+placement that adds diffusion to a net is measured too. A group with one
+labelled net anywhere under the top cell, a label that meets no label of the
+other net in any cell above it, and a net labelled twice within one cell or
+under the cell that forms the pair each give exit 2.
 
 Each rule has a clean and a violating case in ``tests/cases/``, drawn by
 Python. A gap cut into a ring must be flagged, and so must a sensitive pair

@@ -74,6 +74,10 @@ BROKEN_MESSAGES = {
     "sens_duplicate": "label 'sensitive:pair:n1' appears twice in sens_duplicate",
     "sens_single": "group pair in sens_single@0.000,0.000 has one labelled net (n1); a pair needs two",
     "sens_garbled": "label 'sensitive:pair' is not sensitive:GROUP:NET",
+    "sens_single_nested": "group pair in sens_single_nested_n1@0.000,0.000 has one labelled net (n1); a pair needs two",
+    "sens_twice_under": "label 'sensitive:pair:n1' appears twice under sens_twice_under@0.000,0.000",
+    "sens_no_partner": "label 'sensitive:pair:n1' in sens_no_partner_lone@3.840,0.000 has no partner n2 in any cell "
+                       "above it",
 }
 
 
@@ -95,6 +99,26 @@ def test_repeated_cell_reports_each_instance(case_results):
     notes = case_results["sens_two_instances"].notes["SENS.pairs"]
     print(notes)
     assert len(notes) == 2
+
+
+def test_pair_across_child_cells_is_formed_in_each_placement_of_their_parent(case_results):
+    notes = sorted(case_results["sens_parent_twice"].notes["SENS.pairs"])
+    hits = case_results["sens_parent_twice"].hits["SENS.spacing"]
+    print(notes, [text for text, _ in hits])
+    assert notes == ["split n1 n2 0.995 sens_parent_twice_parent@5.760,0.000",
+                     "split n1 n2 1.200 sens_parent_twice_parent@0.000,0.000"]
+    assert [text.split(" in ")[-1] for text, _ in hits] == ["sens_parent_twice_parent@5.760,0.000"]
+
+
+@pytest.mark.parametrize("case,note", [
+    ("sens_split_inside", "split n1 n2 0.995 sens_split_inside@0.000,0.000"),
+    ("sens_split_past", "split n1 n2 1.005 sens_split_past@0.000,0.000"),
+    ("sens_three_levels", "deep n1 n2 0.995 sens_three_levels@0.000,0.000"),
+])
+def test_pair_is_formed_in_the_lowest_cell_that_holds_both_labels(case_results, case, note):
+    notes = case_results[case].notes["SENS.pairs"]
+    print(case, notes)
+    assert notes == [note]
 
 
 def test_undefined_cell_fails(tmp_path):

@@ -307,21 +307,26 @@ def tap_on_vdd(editor):
 
 
 # Sensitive deck cases
+def sensitive_device(editor, left, label, drain_right=True):
+    """One NMOS of 0.81 um Activ whose drain, labelled unless label is None, is its right or left end."""
+    bottom, top = ROW.nmos_band[1] - 0.74, ROW.nmos_band[1]
+    right = left + 0.81
+    gate_left = left + 0.34
+    drain = right - 0.15 if drain_right else left + 0.15
+    editor.add("Activ", box(left, bottom, right, top))
+    editor.add("GatPoly", box(gate_left, bottom - 0.18, gate_left + 0.13, top + 0.18))
+    editor.add("Cont", box(drain - 0.08, bottom + 0.2, drain + 0.08, bottom + 0.36))
+    editor.add("Metal1", box(drain - 0.1, bottom + 0.15, drain + 0.1, bottom + 0.41))
+    if label:
+        editor.label(label, drain, bottom + 0.28)
+
+
 def sensitive_pairs(*pairs):
     """NMOS pairs whose labelled drains face each other, spacing um apart; a label of None is left out."""
     def drawing(editor):
-        bottom, top = ROW.nmos_band[1] - 0.74, ROW.nmos_band[1]
         for start, spacing, first, second in pairs:
-            for index, (left, label) in enumerate(((start, first), (start + 0.81 + spacing, second))):
-                right = left + 0.81
-                gate_left = left + 0.34
-                drain = right - 0.15 if index == 0 else left + 0.15
-                editor.add("Activ", box(left, bottom, right, top))
-                editor.add("GatPoly", box(gate_left, bottom - 0.18, gate_left + 0.13, top + 0.18))
-                editor.add("Cont", box(drain - 0.08, bottom + 0.2, drain + 0.08, bottom + 0.36))
-                editor.add("Metal1", box(drain - 0.1, bottom + 0.15, drain + 0.1, bottom + 0.41))
-                if label:
-                    editor.label(label, drain, bottom + 0.28)
+            sensitive_device(editor, start, first)
+            sensitive_device(editor, start + 0.81 + spacing, second, drain_right=False)
     return drawing
 
 
@@ -338,6 +343,53 @@ def placed_pairs(spacing, places=None, columns=1):
             editor.place(child, 0, 0, columns=columns, pitch=ROW.width(8))
         for x, y, rotation, mirror in places or []:
             editor.place(child, x, y, rotation, mirror)
+    return drawing
+
+
+def split_pair(editor, spacing, group="split"):
+    """Two child cells that label one net each, the first turned by 90 degrees and the second mirrored,
+    placed so that their drains face each other spacing um apart in the hole of the p+ ring."""
+    first, second = editor.child("n1"), editor.child("n2")
+    sensitive_device(first, 0.0, f"sensitive:{group}:n1")
+    sensitive_device(second, 0.0, f"sensitive:{group}:n2")
+
+    # drain of the turned cell at x 2.2 - 1.43 to 2.2 - 0.69, y 0.89 to 1.23; the mirrored drain
+    # starts spacing um to its right, y 0.69 to 1.43
+    editor.place(first, 2.2, 0.42, rotation=90)
+    editor.place(second, 2.2 - 0.69 - 0.47 + spacing, 2.12, mirror=True)
+
+
+def split_children(spacing):
+    def drawing(editor):
+        split_pair(editor, spacing)
+    return drawing
+
+
+def parent_placed_twice(editor):
+    """A parent with a split pair 1.2 um apart, placed twice; in the second placement the top cell
+    extends n1 by a drain 0.995 um from n2's."""
+    parent = editor.child("parent", 12)
+    split_pair(parent, 1.2)
+    pitch = ROW.width(12)
+    editor.place(parent, 0, 0)
+    editor.place(parent, pitch, 0)
+
+    # drain of n2 ends at x 3.05; a new drain on n1 starts 0.995 um right of it
+    left = pitch + 3.05 + 0.995
+    sensitive_device(editor, left, None, drain_right=False)
+    drain = left + 0.15
+    editor.add("Metal1", box(pitch + 1.10, 1.55, drain + 0.1, 1.70), box(pitch + 1.10, 1.0, pitch + 1.30, 1.70),
+               box(drain - 0.1, 1.0, drain + 0.1, 1.70))
+
+
+def three_levels(spacing):
+    """n1 labelled in a cell two levels down, turned there and turned back above, and n2 in the top cell."""
+    def drawing(editor):
+        middle, leaf = editor.child("middle"), editor.child("leaf")
+        sensitive_device(leaf, 0.40, "sensitive:deep:n1")
+        middle.place(leaf, 0, 0, rotation=90)
+        editor.place(middle, 0, 0, rotation=270)
+        sensitive_device(editor, 0.40 + 0.81 + spacing, "sensitive:deep:n2", drain_right=False)
     return drawing
 
 
@@ -421,6 +473,13 @@ CASES = [
          (None, placed_pairs(1.0, [(0, 0, 0, False), (10.0, 10.0, 90, True)]))),
     Case("sens_array_inside", {"SENS.spacing"}, "a cell with a pair at 0.995 um placed as a 1 x 3 array",
          (None, placed_pairs(0.995, columns=3))),
+    Case("sens_split_inside", {"SENS.spacing"}, "n1 and n2 labelled in two child cells, one turned and one "
+         "mirrored, 0.995 um apart", (8, split_children(0.995))),
+    Case("sens_split_past", set(), "the same two child cells 1.005 um apart", (8, split_children(1.005))),
+    Case("sens_parent_twice", {"SENS.spacing"}, "a parent of two labelled child cells placed twice, the second "
+         "placement's n1 extended to 0.995 um from n2", (None, parent_placed_twice)),
+    Case("sens_three_levels", {"SENS.spacing"}, "n1 labelled two levels below the top cell that labels n2, "
+         "0.995 um apart", (8, three_levels(0.995))),
 ]
 for hider in HIDERS:
     CASES.append(Case(f"tap_{hider.lower()}_full", {"TAP.seen", "TAP.well"}, f"{hider} over the whole p+ ring",
@@ -448,6 +507,28 @@ if __name__ == "__main__":
     print(f"wrote {len(CASES)} cases to {target}")
 
 
+def nested_single(editor):
+    child = editor.child("n1")
+    sensitive_device(child, 0.40, "sensitive:pair:n1")
+    editor.place(child, 0, 0)
+
+
+def twice_under_one_parent(editor):
+    child = editor.child("n1")
+    sensitive_device(child, 0.40, "sensitive:pair:n1")
+    editor.place(child, 0, 0)
+    editor.place(child, 3.0, 0)
+    sensitive_device(editor, 1.8, "sensitive:pair:n2", drain_right=False)
+
+
+def pair_beside_a_lone_label(editor):
+    whole, lone = editor.child("pair", 8), editor.child("lone", 8)
+    sensitive_pairs(pair(1.2))(whole)
+    sensitive_device(lone, 0.40, "sensitive:pair:n1")
+    editor.place(whole, 0, 0)
+    editor.place(lone, ROW.width(8), 0)
+
+
 # Inputs that the sensitive deck must refuse
 BROKEN = [
     Case("sens_duplicate", set(), "one label twice",
@@ -455,4 +536,8 @@ BROKEN = [
     Case("sens_single", set(), "a group with one labelled net",
          (8, sensitive_pairs(pair(1.2, "sensitive:pair:n1", None)))),
     Case("sens_garbled", set(), "a label without its net", (8, sensitive_pairs(pair(1.2, "sensitive:pair", "sensitive:pair:n2")))),
+    Case("sens_single_nested", set(), "a group whose one labelled net lies in a child cell", (12, nested_single)),
+    Case("sens_twice_under", set(), "a child cell labelling n1 placed twice beside n2 in its parent",
+         (12, twice_under_one_parent)),
+    Case("sens_no_partner", set(), "a cell with a whole pair beside a cell with n1 alone", (None, pair_beside_a_lone_label)),
 ]

@@ -63,7 +63,7 @@ decks: $(ENVIRONMENT) cells
 # the decks over the kit's own library, against the expected findings
 kit-scan: $(ENVIRONMENT)
 	@echo "make: $@ at $$(date +%T)"
-	$(PYTHON) -m hullcheck check --kit --work $(BUILD)/check/kit --scan-report $(BUILD)/kit_scan.md
+	$(PYTHON) -m hullcheck kit-scan --work $(BUILD)/check/kit --report $(BUILD)/kit_scan.md
 
 # every deck case, with its hits
 cases: $(ENVIRONMENT)

@@ -105,10 +105,10 @@ Findings
        characterisation.
    * - R7
      - Kit cells have no closed rings, so RING.closed flags nearly all of
-       them. ``check --kit`` would exit 1 on each run, and inside
+       them. The kit scan would exit 1 on each run, and inside
        ``make decks`` no fault could be told apart from the scan.
      - Blocks CI
-     - ``--kit`` compares its findings with a committed expected list and
+     - The kit scan compares its findings with a committed expected list and
        exits 0 when they are equal, 1 when they differ and 2 when a deck
        cannot run. The scan stays out of ``make decks``, and the kit's LVS
        deck runs once on a top cell that holds all kit cells apart.

@@ -838,7 +838,7 @@ moved 0.005 um inside its limit, whose clean twin sits exactly at the limit.
 Kit scan
 ~~~~~~~~
 
-``python -m hullcheck check --kit`` runs the decks over every cell of the
+``python -m hullcheck kit-scan`` runs the decks over every cell of the
 kit's sg13g2_stdcell layout, placed apart in one scan cell so that the kit's
 LVS deck runs once, and writes ``reports/kit_scan.md``: for each cell and
 rule a pass, a fail with its count, or not applicable with the reason, and a

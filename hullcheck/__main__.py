@@ -123,6 +123,9 @@ def main(argv=None):
     if argv[:1] == ["check"]:
         from . import check
         return check.main(argv[1:])
+    if argv[:1] == ["kit-scan"]:
+        from . import kitscan
+        return kitscan.main(argv[1:])
     parser = argparse.ArgumentParser(prog="python -m hullcheck")
     commands = parser.add_subparsers(dest="command", required=True)
     for name, function, default_out in (("cells", build_cells, "build"),

@@ -273,27 +273,11 @@ def write_report(results, path, gds):
 def main(argv):
     import argparse
     parser = argparse.ArgumentParser(prog="python -m hullcheck check")
-    parser.add_argument("layout", nargs="?")
+    parser.add_argument("layout")
     parser.add_argument("--cell", action="append", help="only this top cell (repeatable)")
     parser.add_argument("--report", help="merged report database (.lyrdb)")
     parser.add_argument("--work", help="run folder")
-    parser.add_argument("--kit", action="store_true", help="scan the kit's sg13g2_stdcell layout")
-    parser.add_argument("--expected", help="expected findings of the kit scan")
-    parser.add_argument("--scan-report", default="reports/kit_scan.md", help="Markdown report of the kit scan")
     arguments = parser.parse_args(argv)
-    if arguments.kit:
-        from . import kitscan
-        try:
-            return kitscan.scan(arguments.expected or kitscan.EXPECTED, arguments.scan_report, arguments.work,
-                                arguments.cell)
-        except (CheckError, kitscan.KitScanError) as error:
-            print(f"error: {error}", file=sys.stderr)
-            return 2
-        except Exception as error:  # a crash is never a pass
-            print(f"error: the kit scan crashed: {type(error).__name__}: {error}", file=sys.stderr)
-            return 2
-    if not arguments.layout:
-        parser.error("a layout is needed unless --kit is given")
     try:
         results = check(arguments.layout, arguments.cell, arguments.work, arguments.report)
         return print_results(results)

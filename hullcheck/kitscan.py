@@ -1,13 +1,15 @@
 # Kit scan
 
+import argparse
 import difflib
 import re
+import sys
 import time
 from pathlib import Path
 
 from . import KitFileError, check, kit_file, report
 
-GENERATOR = "python -m hullcheck check --kit"
+GENERATOR = "python -m hullcheck kit-scan"
 EXPECTED = Path(__file__).resolve().parent.parent / "tests" / "cases" / "kit_scan_expected.txt"
 _LINE = re.compile(r"^(sg13g2_\w+) ([A-Z]+\.[a-z]+) (pass|fail \(\d+\)|n/a \([a-z +A-Z]+\))$")
 
@@ -108,3 +110,21 @@ def scan(expected=EXPECTED, out=None, work=None, cells=None):
         print(f"kit scan: wrote {out}", flush=True)
     print("kit scan: the findings equal the expected list")
     return 0
+
+
+# exit 0 when the findings equal the expected list, 1 when they differ, 2 when a deck cannot run
+def main(argv):
+    parser = argparse.ArgumentParser(prog="python -m hullcheck kit-scan")
+    parser.add_argument("--cell", action="append", help="only this kit cell (repeatable)")
+    parser.add_argument("--expected", default=str(EXPECTED), help="expected findings")
+    parser.add_argument("--report", default="reports/kit_scan.md", help="Markdown report of the scan")
+    parser.add_argument("--work", help="run folder")
+    arguments = parser.parse_args(argv)
+    try:
+        return scan(arguments.expected, arguments.report, arguments.work, arguments.cell)
+    except (check.CheckError, KitScanError) as error:
+        print(f"error: {error}", file=sys.stderr)
+        return 2
+    except Exception as error:  # a crash is never a pass
+        print(f"error: the kit scan crashed: {type(error).__name__}: {error}", file=sys.stderr)
+        return 2

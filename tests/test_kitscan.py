@@ -1,4 +1,5 @@
 # Decks over the kit's library
+import ast
 import os
 import subprocess
 import sys
@@ -13,7 +14,7 @@ CELLS = ["sg13g2_fill_1", "sg13g2_inv_1"]
 def run_scan(root, tmp_path, expected_lines, environment=None):
     expected = tmp_path / "expected.txt"
     expected.write_text("\n".join(expected_lines) + "\n")
-    command = [sys.executable, "-m", "hullcheck", "check", "--kit", "--expected", str(expected),
+    command = [sys.executable, "-m", "hullcheck", "kit-scan", "--expected", str(expected),
                "--work", str(tmp_path / "run")]
     for cell in CELLS:
         command += ["--cell", cell]
@@ -56,3 +57,11 @@ def test_garbled_list_cannot_be_judged(root, tmp_path, lines):
 def test_missing_kit_layout_cannot_be_judged(root, tmp_path, lines):
     result = run_scan(root, tmp_path, lines, dict(os.environ, PDK_ROOT=str(tmp_path / "nokit")))
     assert result.returncode == 2 and "layout is missing" in result.stderr
+
+
+def test_checker_does_not_import_the_scan(root):
+    tree = ast.parse((root / "hullcheck" / "check.py").read_text())
+    imported = [alias.name for node in ast.walk(tree) if isinstance(node, (ast.Import, ast.ImportFrom))
+                for alias in node.names]
+    print(f"check.py imports {sorted(set(imported))}")
+    assert not any("kitscan" in name for name in imported)

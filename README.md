@@ -55,7 +55,7 @@ It prints `lead_ps`, `unchanged_margin_v`, `rails_margin_v` and `rail_overshoot_
 | `taps.lvs` | TAP.seen, TAP.net, TAP.well (runs the kit's LVS deck in net-only mode) |
 | `sensitive.lvs` | SENS.spacing, between nets labelled `sensitive:GROUP:NET` on TEXT 63/0 |
 
-The limits are in `decks/limits.toml`. `make decks` checks the library, and `make cases` draws every clean and violating case of `tests/cases/layouts.py` and prints its hits. `python -m hullcheck check --kit` runs the decks over the kit's sg13g2_stdcell layout, compares the findings with `tests/cases/kit_scan_expected.txt` and writes `reports/kit_scan.md`; `make kit-scan` runs it.
+The limits are in `decks/limits.toml`. `make decks` checks the library, and `make cases` draws every clean and violating case of `tests/cases/layouts.py` and prints its hits. `python -m hullcheck kit-scan` runs the decks over the kit's sg13g2_stdcell layout, compares the findings with `tests/cases/kit_scan_expected.txt` and writes `reports/kit_scan.md`; `make kit-scan` runs it.
 
 ## Critical charge
 
@@ -81,6 +81,7 @@ The limits are in `decks/limits.toml`. `make decks` checks the library, and `mak
 | `python -m hullcheck characterize` | writes the Liberty of each corner into `build/lib` from the extracted netlists |
 | `python -m hullcheck compare` | writes `reports/kit_comparison.md` from the Liberty and the kit's |
 | `python -m hullcheck check` | runs the three decks (above) |
+| `python -m hullcheck kit-scan` | runs the decks over the kit's library and compares the findings with the expected list |
 | `python -m hullcheck.upset` | the critical-charge study of one corner, or with `--report` its report from the JSON of each corner |
 | `python -m hullcheck.twice` | the evaluate-twice testbench of a DCVSL cell on a netlist |
 

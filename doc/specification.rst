@@ -426,11 +426,8 @@ by n1, sets Q_N when n1 falls. In precharge both are off and the latch holds
 the last result. DONE is an OAI33 of (n2, Q_N, QB) and (n1, Q, QNB), where QB
 and QNB are small inverters on the Q and Q_N pins. It rises only after a rail
 has fallen and both outputs show the new value. An OAI22 of (n2, Q_N) and
-(n1, Q) senses only the output that falls. In a run of the testbench on the
-schematic with that OAI22, with 0.3 pF on the output that rises, DONE rose
-1,513 ps (tt) and 2,376 ps (ss) before that output crossed VDD/2, and with
-the output stage and DONE pull-up at the row's extreme sizes still 576 ps
-and 879 ps before it.
+(n1, Q) senses only the output that falls, so with a heavy load on the
+output that rises it lets DONE rise before that output has crossed VDD/2.
 
 In ``hc_dcao22_1``, Q and Q_N are inverters on n2 and n1 and there is no
 latch. Both outputs are low in precharge (the spacer). DONE is Q OR Q_N,
@@ -573,41 +570,15 @@ spacing is 1.63 um, in both rows; the goal of 2 um is not reached, because in
 the one-diffusion tree only the regions t1, f and m lie between n2 and n1, and
 the NMOS row has 0.13 um to spare at 21 sites.
 
-The layout was checked by runs of this session, which are not part of CI. An
-earlier drawing, which ran REQ's Metal2 over the PMOS row between the keeper
-links, was put in the library on the branch ``dcvsl-library`` at commit
-4781350: it passed the kit's DRC (no density) and LVS and signoff's drc,
-abutment, lvs, pex, lef, original and logic, and with one instance of it in
-the block OpenROAD reached all twelve pins and signoff's routed check passed.
-On its extracted netlist the evaluate-twice testbench found a rail overshoot
-of 106 mV at tt and 134 mV at ss, over the specification's 100 mV: REQ
-coupled 0.67 fF into n1 and 0.91 fF into n2, and lifted the floating rails as
-it rose. The drawing in the source keeps REQ away from both rails (0.20 and
-0.12 fF). It passed the kit's DRC and LVS; on the branch
-``dcvsl-library-v8`` at commit 6ecf65f, which puts it in the library and the
-block, it passed signoff's drc, abutment, lvs, pex, lef, original, logic and
-routed; and on the netlist that ``signoff extract`` wrote from it the
-testbench gave:
-
-.. list-table::
-   :header-rows: 1
-   :widths: 16 21 21 21 21
-
-   * - Corner
-     - lead_ps
-     - rails_margin_v
-     - rail_overshoot_mv
-     - limits met
-   * - tt
-     - 74.9
-     - 0.483
-     - 36.6
-     - all
-   * - ss
-     - 123.4
-     - 0.438
-     - 45.3
-     - all
+REQ runs beside neither rail because n1 and n2 float at VDD while REQ rises,
+so any coupling from REQ lifts them towards the specification's overshoot
+limit of VDD + 0.1 V. The drawing therefore keeps REQ's wires off both rails
+and leaves the keeper links over the PMOS row, where they couple n1 to n2
+rather than REQ to either. Because the cell is not in the library, CI draws
+it only to hold it to the checks of drawn layouts (``tests/test_drawn.py``),
+and nothing on main extracts or routes it, so no figure of its extracted
+netlist is stated here. The evaluate-twice limits are held on its schematic
+(above) until it joins the library.
 
 The block merge stretches the Metal2 and Metal3 pads that the detailed router
 leaves under their least area, and does so away from a neighbour where the

@@ -129,12 +129,16 @@ def test_small_metal2_pad_grows_to_the_least_area(root, neighbour, grown):
     assert found[0][1] == grown
 
 
-def test_small_metal2_pad_without_room_fails(root):
+def test_small_metal2_pad_without_room_fails(root, capsys):
     """Neighbours 0.21 um above and below leave 0.29 um, under the 0.69 um the pad needs."""
     def2gds = load_def2gds(root)
     layout, top = metal_layout((0, 0, 210, 290), (0, 500, 210, 1500), (0, -1210, 210, -210))
-    with pytest.raises(SystemExit):
+    with pytest.raises(SystemExit) as stop:
         def2gds.grow_pads(layout, top, "Metal2", (10, 0), True)
+    message = capsys.readouterr().err
+    print(f"exit {stop.value.code}: {message.strip()}")
+    assert stop.value.code == 1
+    assert "a Metal2 pad at (0.105, 0.145) under its least area has no room to grow" in message
 
 
 def test_small_metal3_pad_grows_along_its_rows(root):

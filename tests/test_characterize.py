@@ -122,6 +122,35 @@ def test_verilog_delays_equal_their_liberty_entries(root, cells):
         assert len(re.findall(r"=>", text)) == len(cell.inputs) * len(cell.outputs)
 
 
+# default arcs of tests/cases/liberty/probe.lib at the specify point, (rise, fall) in ns
+PROBE_ARCS = {("A", "Y"): (0.111, 0.222), ("B", "Y"): (0.144, 0.133), ("A", "Z"): (0.166, 0.255),
+              ("B", "Z"): (0.288, 0.177)}
+
+
+def probe_cell(inputs=("A", "B")):
+    return sources.Cell(name="hc_probe_1", kind="logic", sites=4, ports=[*inputs, "Y", "Z", "VDD", "VSS"],
+                        inputs=list(inputs), outputs=["Y", "Z"], function={"Y": "A & B", "Z": "A | B"})
+
+
+def test_written_verilog_delays_equal_their_liberty_entries(root, tmp_path):
+    library = libread.read(root / "tests" / "cases" / "liberty" / "probe.lib")
+    verilog.write(probe_cell(), tmp_path, library)
+    text = (tmp_path / "hc_probe_1.v").read_text()
+    found = {}
+    for pin, output, rise, fall in re.findall(r"\((\w+) => (\w+)\) = \(([0-9.]+), ([0-9.]+)\);", text):
+        found[pin, output] = (float(rise), float(fall))
+        print(f"hc_probe_1 {pin} => {output}: ({rise}, {fall}) against {PROBE_ARCS.get((pin, output))}")
+    assert found == PROBE_ARCS
+
+
+def test_verilog_of_an_arc_missing_from_the_liberty_fails(root, tmp_path):
+    library = libread.read(root / "tests" / "cases" / "liberty" / "probe.lib")
+    with pytest.raises(verilog.VerilogError, match="hc_probe_1: cell hc_probe_1 has no timing C to Y") as error:
+        verilog.write(probe_cell(("A", "B", "C")), tmp_path, library)
+    print(error.value)
+    assert not (tmp_path / "hc_probe_1.v").exists()
+
+
 HAND_DECK = """* hc_inv_1 second simulation
 .lib cornerMOSlv.lib mos_tt
 .include {netlist}

@@ -199,3 +199,17 @@ def test_metal2_at_and_just_inside_a_pins_access(twin, top, fails):
     assert any("Metal2 of o lies within M2.b of pin Q's access" in error for error in errors) == fails
     if not fails:
         assert errors == []
+
+
+@pytest.mark.parametrize("bottom,fails", [(5.08, False), (5.075, True)])
+def test_metal2_at_and_just_inside_a_pins_access_from_above(twin, bottom, fails):
+    """A VDD Metal2 lane along the top of the cell drops towards pin Q's landing points: 0.21 um over
+    the top of the 0.72 um Metal2 that reaches them passes, 0.205 um fails."""
+    twin.layout["wire"].append({"net": "VDD", "layer": "Metal2",
+                                "points": [[6.805, 5.30], [7.92, 5.30], [7.92, bottom]]})
+    twin.layout["via"].append({"net": "VDD", "at": [6.805, 5.30], "pad": "v", "metal2": "h"})
+    errors = build(twin)
+    print(errors)
+    assert any("Metal2 of VDD lies within M2.b of pin Q's access" in error for error in errors) == fails
+    if not fails:
+        assert errors == []

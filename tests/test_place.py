@@ -112,33 +112,75 @@ def test_unequal_spacings_in_both_orders(root):
 
 
 def brute_least(members, contacted):
-    """The least row width in sites over every order and orientation, for a check of the bound."""
-    import itertools
+    """The least row width in sites over every order and orientation, for a check of the bound.
+
+    Two neighbours share a diffusion only when the nets at their touching ends and their widths are equal.
+    The least span is kept for each set of fingers placed so far and the finger that ends it, which covers
+    every order and keeps rows of nine fingers fast."""
     import math
-    best = None
-    for order in itertools.permutations(members):
-        for flips in itertools.product((False, True), repeat=len(order)):
-            span = 0.0
-            for index in range(1, len(order)):
-                before, after = order[index - 1], order[index]
-                right = before.source if flips[index - 1] else before.drain
-                left = after.drain if flips[index] else after.source
-                if right != left:
-                    span += ROW.break_pitch
-                else:
-                    span += ROW.contacted_pitch if right in contacted else ROW.uncontacted_pitch
-            sites = math.ceil(round((span + 2 * ROW.first_gate) / ROW.site_width, 6))
-            best = sites if best is None else min(best, sites)
-    return best
+
+    def gap(finger, flipped, after, turned):
+        right = finger.source if flipped else finger.drain
+        left = after.drain if turned else after.source
+        if right != left or finger.width != after.width:
+            return ROW.break_pitch
+        return ROW.contacted_pitch if right in contacted else ROW.uncontacted_pitch
+
+    ends = [(number, flipped) for number in range(len(members)) for flipped in (False, True)]
+    spans = {(1 << number, number, flipped): 0.0 for number, flipped in ends}
+    for used in range(1, 1 << len(members)):
+        for number, flipped in ends:
+            span = spans.get((used, number, flipped))
+            if span is None:
+                continue
+            for after, turned in ends:
+                if used >> after & 1:
+                    continue
+                key = (used | 1 << after, after, turned)
+                step = span + gap(members[number], flipped, members[after], turned)
+                spans[key] = min(spans.get(key, math.inf), step)
+    full = (1 << len(members)) - 1
+    least = min(span for (used, _, _), span in spans.items() if used == full)
+    return math.ceil(round((least + 2 * ROW.first_gate) / ROW.site_width, 6))
 
 
-@pytest.mark.parametrize("name", ["hc_inv_1", "hc_nand4_1", "hc_aoi21_1", "stack_shared", "stack_apart"])
+def nmos(name, source, drain, width=0.74):
+    return place.Finger(name, name, "nmos", f"G{name}", source, drain, width)
+
+
+def lone(count):
+    """Fingers on nets of their own, each a trail. Six breaks bring the rows below to a site boundary or
+    0.03 um under it, so that the 0.03 um between the two gate pitches shows in their sites."""
+    return [nmos(f"ML{index}", f"p{index}", f"q{index}") for index in range(count)]
+
+
+ROWS = {
+    # fails if every finger counts as one width
+    "mixed_widths": ([nmos("MA", "VSS", "m"), nmos("MB", "m", "Y", 0.42)], {"VSS", "Y"}),
+    # fails if the odd nets are paired from another index
+    "three_on_vss": ([nmos("MA", "VSS", "Y"), nmos("MB", "a", "VSS"), nmos("MC", "VSS", "b")],
+                     {"VSS", "b"}),
+    # fails if a part with no odd net opens at its smaller pitch (and if every junction is contacted)
+    "loop_and_chain": ([nmos("MA", "a", "b"), nmos("MB", "b", "a"), nmos("MC", "VSS", "c"),
+                        nmos("MD", "c", "Y")] + lone(5), {"b", "c", "VSS", "Y"}),
+    # fails if every junction takes the contacted pitch
+    "bare_chain": ([nmos("MA", "VSS", "m1"), nmos("MB", "m1", "m2"), nmos("MC", "m2", "Y")] + lone(6),
+                   {"VSS", "Y"}),
+}
+
+
+@pytest.mark.parametrize("name", ["hc_inv_1", "hc_nand4_1", "hc_aoi21_1", "stack_shared", "stack_apart",
+                                  *ROWS])
 def test_row_bound_equals_every_order(cells, name):
-    cell = stack(name == "stack_shared") if name.startswith("stack") else cells[name]
-    fingers = place.fingers_of(cell)
-    contacted = place.contact_needed(cell, fingers)
-    for kind in ("nmos", "pmos"):
-        members = [finger for finger in fingers if finger.type == kind]
+    if name in ROWS:
+        rows = {"nmos": ROWS[name]}
+    else:
+        cell = stack(name == "stack_shared") if name.startswith("stack") else cells[name]
+        fingers = place.fingers_of(cell)
+        contacted = place.contact_needed(cell, fingers)
+        rows = {kind: ([finger for finger in fingers if finger.type == kind], contacted)
+                for kind in ("nmos", "pmos")}
+    for kind, (members, contacted) in rows.items():
         bound, order = place.row_bound(members, contacted)
         brute = brute_least(members, contacted)
         print(f"{name} {kind}: bound {bound}, every order {brute}, order {order}")

@@ -461,6 +461,15 @@ def measure(cell, corner, header, netlist, folder, runs=RUNS):
     return all_figures, seconds
 
 
+def chosen_runs(numbers):
+    if not numbers:
+        return RUNS
+    unknown = sorted(set(numbers) - {run.number for run in RUNS})
+    if unknown:
+        raise TwiceError(f"no run {', '.join(map(str, unknown))}; the runs are 1 to {len(RUNS)}")
+    return tuple(run for run in RUNS if run.number in numbers)
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="python -m hullcheck.twice",
                                      description="Evaluate a dual-rail cell twice and time DONE against its outputs.")
@@ -469,6 +478,8 @@ def main(argv=None):
     parser.add_argument("--corner", help="by hand, a corner of the limits file (tt, ss)")
     parser.add_argument("--work", help="by hand, the work folder (build/twice/NETLIST/CORNER)")
     parser.add_argument("--wave", nargs="+", help="analyse these stored waveforms of --cell at --corner instead")
+    parser.add_argument("--run", type=int, action="append",
+                        help=f"only this run, 1 to {len(RUNS)} (repeatable); the figures are then those of the runs given")
     arguments = parser.parse_args(argv)
     try:
         if arguments.wave:
@@ -488,7 +499,7 @@ def main(argv=None):
                 if not arguments.cell:
                     raise TwiceError("--cell is needed under signoff")
                 cell, corner, header, netlist, folder = under_signoff(arguments)
-            all_figures, seconds = measure(cell, corner, header, netlist, folder)
+            all_figures, seconds = measure(cell, corner, header, netlist, folder, chosen_runs(arguments.run))
             print(f"twice: {cell} at {corner.name}: {len(seconds)} transients, {sum(seconds):.2f} core-s of ngspice",
                   file=sys.stderr, flush=True)
         found = summary(all_figures, style_of(cell))

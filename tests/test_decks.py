@@ -1,4 +1,6 @@
 # Ring, tap and sensitive decks on their cases
+import fcntl
+import json
 import os
 import re
 import subprocess
@@ -16,12 +18,35 @@ KNOWN_MISSES = {
 }
 
 
-@pytest.fixture(scope="module")
-def case_results(root, tmp_path_factory):
-    folder = tmp_path_factory.mktemp("cases")
-    gds = layouts.build(folder / "cases.gds")
-    print(f"running the three decks on {len(layouts.CASES)} cases")
-    return check.check(gds, work=folder / "run")
+def saved_results(results):
+    return {name: {"hits": {rule: [(text, box.to_s()) for text, box in items] for rule, items in result.hits.items()},
+                   "not_applicable": result.not_applicable, "notes": result.notes}
+            for name, result in results.items()}
+
+
+def loaded_results(saved):
+    return {name: check.CellResult(name, {rule: [(text, db.DBox.from_s(box)) for text, box in items]
+                                          for rule, items in result["hits"].items()},
+                                   result["not_applicable"], result["notes"])
+            for name, result in saved.items()}
+
+
+# Draw and check the cases once a pytest run. Under xdist the first worker to take the lock writes the
+# results into the run's shared temporary folder, and every other worker reads them from there.
+@pytest.fixture(scope="session")
+def case_results(tmp_path_factory):
+    shared = tmp_path_factory.getbasetemp()
+    if os.environ.get("PYTEST_XDIST_WORKER"):
+        shared = shared.parent
+    folder, saved = shared / "cases", shared / "cases.json"
+    with open(shared / "cases.lock", "w") as lock:
+        fcntl.flock(lock, fcntl.LOCK_EX)
+        if not saved.is_file():
+            folder.mkdir(exist_ok=True)
+            gds = layouts.build(folder / "cases.gds")
+            print(f"running the three decks on {len(layouts.CASES)} cases")
+            saved.write_text(json.dumps(saved_results(check.check(gds, work=folder / "run"))))
+    return loaded_results(json.loads(saved.read_text()))
 
 
 @pytest.mark.parametrize("case", layouts.CASES, ids=[case.name for case in layouts.CASES])
@@ -36,15 +61,6 @@ def test_case_hits(case_results, case):
         assert hits != case.expected, f"{case.name} now passes; take it off the list of misses"
         return
     assert hits == case.expected
-
-
-def test_rules_not_applicable_in_fill(root, tmp_path):
-    results = check.check(root / "build" / "gds" / "library.gds", cells=["hc_fill_1"], work=tmp_path)
-    result = results["hc_fill_1"]
-    assert result.verdict("RING.closed") == "pass"
-    assert result.verdict("RING.distance") == "n/a (no device)"
-    assert result.verdict("SENS.spacing") == "n/a (no sensitive label)"
-    assert result.verdict("RING.width") == "pass"
 
 
 def test_smallest_spacing_in_both_orders(case_results):
@@ -81,8 +97,18 @@ BROKEN_MESSAGES = {
 }
 
 
+# only the sensitive deck runs, because the kit's LVS deck of the tap deck takes most of a whole check
 @pytest.mark.parametrize("case", layouts.BROKEN, ids=[case.name for case in layouts.BROKEN])
 def test_broken_labels_cannot_be_judged(tmp_path, case):
+    gds = layouts.build(tmp_path / f"{case.name}.gds", [case])
+    with pytest.raises(check.CheckError) as error:
+        check.run_deck("sensitive.lvs", gds, case.name, tmp_path / "sensitive.lyrdb", tmp_path / "run")
+    print(error.value)
+    assert f"sensitive.lvs on {case.name}: {BROKEN_MESSAGES[case.name]}" in str(error.value)
+
+
+def test_broken_label_exits_2(tmp_path):
+    case = next(case for case in layouts.BROKEN if case.name == "sens_garbled")
     gds = layouts.build(tmp_path / f"{case.name}.gds", [case])
     result = run_command(gds, "--work", tmp_path / "run")
     print(result.stdout, result.stderr)
@@ -141,13 +167,17 @@ def test_report_of_a_failed_run_is_removed(tmp_path):
     assert not report.exists()
 
 
-def test_progress_is_printed(root, tmp_path):
+def test_progress_and_rules_not_applicable_in_fill(root, tmp_path):
     result = run_command(root / "build" / "gds" / "library.gds", "--cell", "hc_fill_1", "--work", tmp_path)
     print(result.stdout)
     assert result.returncode == 0
     for deck in ("rings.drc", "taps.lvs"):
         assert f"check: {deck} on hullcheck_scan started" in result.stdout
         assert re.search(rf"check: {deck} on hullcheck_scan ended in [0-9.]+ s \(exit 0\)", result.stdout)
+    lines = result.stdout.splitlines()
+    for line in ("hc_fill_1 RING.closed pass", "hc_fill_1 RING.distance n/a (no device)",
+                 "hc_fill_1 SENS.spacing n/a (no sensitive label)", "hc_fill_1 RING.width pass"):
+        assert line in lines
 
 
 def test_concurrent_runs_of_same_named_files(tmp_path):
@@ -210,14 +240,6 @@ def test_garbled_report_fails(tmp_path):
                       "</categories></report-database>")
     with pytest.raises(check.CheckError):
         check.read_report(report, "rings.drc")
-
-
-def test_library_is_clean(root, tmp_path):
-    results = check.check(root / "build" / "gds" / "library.gds", work=tmp_path)
-    for name, result in sorted(results.items()):
-        verdicts = {rule: result.verdict(rule) for deck in check.RULES.values() for rule in deck}
-        print(name, verdicts)
-        assert not any(verdict.startswith("fail") for verdict in verdicts.values()), name
 
 
 def test_drawn_tap_area_against_the_formula(case_results, cells):

@@ -6,7 +6,7 @@ import sys
 
 import pytest
 
-from hullcheck import kitscan
+from hullcheck import check, kitscan
 
 CELLS = ["sg13g2_fill_1", "sg13g2_inv_1"]
 
@@ -34,19 +34,30 @@ def test_subset_equals_the_list(root, tmp_path, lines):
     assert run_scan(root, tmp_path, lines).returncode == 0
 
 
-def test_one_finding_added_differs(root, tmp_path, lines):
-    changed = [line.replace("pass", "fail (1)", 1) if " RING.width pass" in line else line for line in lines]
-    assert changed != lines
-    result = run_scan(root, tmp_path, changed)
-    assert result.returncode == 1 and "differ from the expected list" in result.stdout
+def compare_with(monkeypatch, capsys, tmp_path, scanned, expected_lines):
+    expected = tmp_path / "expected.txt"
+    expected.write_text("\n".join(expected_lines) + "\n")
+    monkeypatch.setattr(kitscan.check, "check", lambda *arguments, **options: scanned)
+    status = kitscan.main(["--expected", str(expected), "--work", str(tmp_path / "run")]
+                          + [word for cell in CELLS for word in ("--cell", cell)])
+    output = capsys.readouterr().out
+    print(output)
+    return status, output
 
 
-def test_one_finding_removed_differs(root, tmp_path, lines):
+# One run of the decks serves the three lists, because the comparison alone differs between them
+def test_one_finding_added_or_removed_differs(monkeypatch, capsys, tmp_path, lines):
+    scanned = check.check(kitscan.kit_layout(), CELLS, work=tmp_path / "decks")
+    added = [line.replace("pass", "fail (1)", 1) if " RING.width pass" in line else line for line in lines]
     index = next(number for number, line in enumerate(lines) if "RING.closed fail" in line)
-    changed = list(lines)
-    changed[index] = changed[index].split(" fail")[0] + " pass"
-    result = run_scan(root, tmp_path, changed)
-    assert result.returncode == 1 and "differ from the expected list" in result.stdout
+    removed = list(lines)
+    removed[index] = removed[index].split(" fail")[0] + " pass"
+    assert added != lines and removed != lines
+    for changed in (added, removed):
+        status, output = compare_with(monkeypatch, capsys, tmp_path, scanned, changed)
+        assert status == 1 and "differ from the expected list" in output
+    status, output = compare_with(monkeypatch, capsys, tmp_path, scanned, lines)
+    assert status == 0 and "equal the expected list" in output
 
 
 def test_garbled_list_cannot_be_judged(root, tmp_path, lines):

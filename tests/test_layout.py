@@ -111,23 +111,22 @@ def test_missing_landing_is_reported():
                       "pin B has no labelled Metal1 pin shape"]
 
 
+# The build's own run of the generator is the first of the two; the second starts at least a second
+# later, so that a GDS time stamp would show.
 def test_two_runs_give_identical_gds(root, cells, tmp_path):
-    folders = [tmp_path / "run1", tmp_path / "run2"]
-    for number, folder in enumerate(folders):
-        # Start the second run in a later second than the first ended, so that a GDS time stamp shows.
-        if number:
-            time.sleep(1.1)
-        command = [sys.executable, "-m", "hullcheck", "cells", "--out", str(folder)]
-        result = subprocess.run(command, cwd=root, capture_output=True, text=True, timeout=600)
-        print(f"run {number + 1} into {folder}: exit {result.returncode} at {time.strftime('%T')}")
-        assert result.returncode == 0, result.stdout + result.stderr
+    built = root / "build" / "gds"
+    time.sleep(1.1)
+    command = [sys.executable, "-m", "hullcheck", "cells", "--out", str(tmp_path)]
+    result = subprocess.run(command, cwd=root, capture_output=True, text=True, timeout=600)
+    print(f"second run into {tmp_path}: exit {result.returncode} at {time.strftime('%T')}")
+    assert result.returncode == 0, result.stdout + result.stderr
 
     # compare the file sets, then every file
-    names = [sorted(path.name for path in (folder / "gds").glob("*.gds")) for folder in folders]
-    assert names[0] == names[1]
-    assert set(names[0]) == {f"{name}.gds" for name in cells} | {"library.gds"}
-    for name in names[0]:
-        first, second = ((folder / "gds" / name).read_bytes() for folder in folders)
+    expected = {f"{name}.gds" for name in cells} | {"library.gds"}
+    assert {path.name for path in (tmp_path / "gds").glob("*.gds")} == expected
+    assert expected <= {path.name for path in built.glob("*.gds")}
+    for name in sorted(expected):
+        first, second = (built / name).read_bytes(), (tmp_path / "gds" / name).read_bytes()
         print(f"{name}: {len(first)} and {len(second)} bytes, {'same' if first == second else 'different'}")
         assert first == second, name
 

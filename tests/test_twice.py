@@ -1,5 +1,4 @@
 # Evaluate-twice bench
-import os
 import re
 import subprocess
 import sys
@@ -96,6 +95,21 @@ def test_output_left_halfway_fails():
     found["q"][late] = 0.55 * VDD
     with pytest.raises(twice.TwiceError, match="Q is at .* the phase is too short") as error:
         twice.analyse(found, VDD, "latched")
+    print(error.value)
+
+
+def test_output_that_changes_without_crossing_half_fails(monkeypatch):
+    found = wave("spacer")
+
+    # hold Q at exactly VDD/2 from before evaluation 1 until its rise passes it
+    held = (found["time"] > 5.5) & (found["time"] < 6.3)
+    found["q"][held] = np.maximum(found["q"][held], VDD / 2)
+
+    # Bypass the settle check, which would stop first on Q at VDD/2 before REQ's rise. An output that
+    # changes between settled levels always crosses VDD/2, so only an unsettled one reaches this error.
+    monkeypatch.setattr(twice, "check_settled", lambda *arguments: None)
+    with pytest.raises(twice.TwiceError, match=r"Q changes in evaluation 1 but never crosses 0\.600 V") as error:
+        twice.analyse(found, VDD, "spacer")
     print(error.value)
 
 
@@ -218,25 +232,26 @@ LIMITS = {"lead_ps": (20, None), "unchanged_margin_v": (0, None), "rails_margin_
           "rail_overshoot_mv": (None, 100)}
 
 
+# each run of the bench is a test of its own, so that the sixteen transients share the cores
 @pytest.mark.ngspice
-def test_schematics_meet_the_limits(tmp_path):
-    from concurrent.futures import ThreadPoolExecutor
-    jobs = [(cell, corner) for cell in ("hc_slao22_1", "hc_dcao22_1") for corner in ("tt", "ss")]
+@pytest.mark.parametrize("run", [run.number for run in twice.RUNS])
+@pytest.mark.parametrize("corner", ["tt", "ss"])
+@pytest.mark.parametrize("cell", ["hc_slao22_1", "hc_dcao22_1"])
+def test_schematics_meet_the_limits(tmp_path, cell, corner, run):
+    result = run_command("--netlist", ROOT / "cells" / "dcvsl" / f"{cell}.spice", "--corner", corner,
+                         "--run", str(run), "--work", tmp_path)
+    assert result.returncode == 0, result.stderr[-2000:]
+    figures = {name: float(value) for name, value in re.findall(r"^(\w+) = ([-0-9.e+]+)$", result.stdout, re.M)}
+    print(f"{cell} at {corner}, run {run}: {figures}")
+    expected = set(LIMITS) - ({"unchanged_margin_v"} if cell == "hc_dcao22_1" else set())
+    assert expected <= set(figures)
+    for name in expected:
+        low, high = LIMITS[name]
+        assert low is None or figures[name] > low, f"{cell} {corner} {name}"
+        assert high is None or figures[name] <= high, f"{cell} {corner} {name}"
 
-    def one(job):
-        cell, corner = job
-        return job, run_command("--netlist", ROOT / "cells" / "dcvsl" / f"{cell}.spice", "--corner", corner,
-                                "--work", tmp_path / f"{cell}_{corner}")
 
-    with ThreadPoolExecutor(max_workers=min(len(jobs), os.cpu_count() or 1)) as pool:
-        results = list(pool.map(one, jobs))
-    for (cell, corner), result in results:
-        assert result.returncode == 0, result.stderr[-2000:]
-        figures = {name: float(value) for name, value in re.findall(r"^(\w+) = ([-0-9.e+]+)$", result.stdout, re.M)}
-        print(f"{cell} at {corner}: {figures}")
-        expected = set(LIMITS) - ({"unchanged_margin_v"} if cell == "hc_dcao22_1" else set())
-        assert expected <= set(figures)
-        for name in expected:
-            low, high = LIMITS[name]
-            assert low is None or figures[name] > low, f"{cell} {corner} {name}"
-            assert high is None or figures[name] <= high, f"{cell} {corner} {name}"
+def test_unknown_run_exits_2():
+    result = run_command("--netlist", ROOT / "cells" / "dcvsl" / "hc_dcao22_1.spice", "--corner", "tt", "--run", "5")
+    print(result.stderr)
+    assert result.returncode == 2 and "no run 5; the runs are 1 to 4" in result.stderr

@@ -43,7 +43,7 @@ The DCVSL AO22 pair, `hc_slao22_1` and `hc_dcao22_1`, has its sources and schema
 .venv/bin/python -m hullcheck.twice --netlist cells/dcvsl/hc_slao22_1.spice --corner tt
 ```
 
-It prints `lead_ps`, `unchanged_margin_v`, `rails_margin_v` and `rail_overshoot_mv`, whose limits are in the specification, and exits 2 when a simulation or a crossing is missing. After a change to one cell, `make cells ONLY=NAME` rebuilds that cell and the library file. Adding a cell takes its two sources, its name in `signoff/hullcheck.toml` and its use in `flow/block.v`. The block flow and the GDS merge find the cells in `cells/`.
+It prints `lead_ps`, `unchanged_margin_v`, `rails_margin_v` and `rail_overshoot_mv`, whose limits are in the specification, and exits 2 when a simulation or a crossing is missing. `--run N` runs only the Nth of the four runs, and the figures are then those of that run. After a change to one cell, `make cells ONLY=NAME` rebuilds that cell and the library file. Adding a cell takes its two sources, its name in `signoff/hullcheck.toml` and its use in `flow/block.v`. The block flow and the GDS merge find the cells in `cells/`.
 
 ## The decks
 

@@ -99,7 +99,7 @@ block: $(ENVIRONMENT) cells liberty
 
 pytest: $(ENVIRONMENT) cells liberty verilog extract kit-extract block
 	@echo "make: $@ at $$(date +%T)"
-	$(PYTHON) -m pytest -q -rA -n $(JOBS) --durations=15 tests
+	$(PYTHON) -m pytest -q -rA -n $(JOBS) --dist worksteal --durations=15 tests
 
 # signoff's exit code is the verdict: FAIL and ERROR are non-zero, OPEN is zero
 signoff: cells liberty verilog block

@@ -180,6 +180,7 @@ def test_progress_and_rules_not_applicable_in_fill(root, tmp_path):
         assert line in lines
 
 
+@pytest.mark.long
 def test_concurrent_runs_of_same_named_files(tmp_path):
     clean, broken = tmp_path / "clean", tmp_path / "broken"
     for folder, case in ((clean, "ring_clean"), (broken, "ring_gap_p")):

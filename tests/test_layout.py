@@ -113,6 +113,7 @@ def test_missing_landing_is_reported():
 
 # The build's own run of the generator is the first of the two; the second starts at least a second
 # later, so that a GDS time stamp would show.
+@pytest.mark.long
 def test_two_runs_give_identical_gds(root, cells, tmp_path):
     built = root / "build" / "gds"
     time.sleep(1.1)
@@ -200,6 +201,7 @@ def test_inner_contacts_in_the_windows_mend_it(cells):
 
 # Sensitive labels
 
+@pytest.mark.long
 def test_sensitive_labels_give_the_placement_spacing(root, tmp_path):
     """The generator labels both nets of a pair, and the sensitive deck measures what the placement reported."""
     from hullcheck import sources

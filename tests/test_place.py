@@ -219,6 +219,7 @@ def measured_spacing(placement, first, second):
     return min(found)
 
 
+@pytest.mark.long
 @pytest.mark.parametrize("name,least", [("hc_slao22_1", 29), ("hc_dcao22_1", 20)])
 def test_dcvsl_placement(dcvsl, name, least):
     cell = dcvsl[name]
@@ -236,6 +237,7 @@ def test_dcvsl_placement(dcvsl, name, least):
     assert abs(report["windows"]["nmos"] - report["windows"]["pmos"]) >= place.WINDOW_APART
 
 
+@pytest.mark.long
 def test_latch_pair_as_sources_is_placed_apart(dcvsl):
     """x and y as the sources of T1, T1' and the latch PMOS: only source-side regions separate them."""
     cell = copy.deepcopy(dcvsl["hc_slao22_1"])

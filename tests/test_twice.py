@@ -170,6 +170,7 @@ Xdut req a1 a1_n a2 a2_n b1 b1_n b2 b2_n q q_n done vdd vss hc_slao22_1
 """
 
 
+@pytest.mark.long
 @pytest.mark.ngspice
 def test_lead_against_a_meas_line(tmp_path):
     corner = twice.named_corner("tt")
@@ -233,6 +234,7 @@ LIMITS = {"lead_ps": (20, None), "unchanged_margin_v": (0, None), "rails_margin_
 
 
 # each run of the bench is a test of its own, so that the sixteen transients share the cores
+@pytest.mark.long
 @pytest.mark.ngspice
 @pytest.mark.parametrize("run", [run.number for run in twice.RUNS])
 @pytest.mark.parametrize("corner", ["tt", "ss"])

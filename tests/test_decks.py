@@ -49,7 +49,11 @@ def case_results(tmp_path_factory):
     return loaded_results(json.loads(saved.read_text()))
 
 
-@pytest.mark.parametrize("case", layouts.CASES, ids=[case.name for case in layouts.CASES])
+# The first case starts with the long tests, so that the check of every case is done before the others
+# come to wait for it.
+@pytest.mark.parametrize("case", [pytest.param(case, marks=pytest.mark.long) if number == 0 else case
+                                  for number, case in enumerate(layouts.CASES)],
+                         ids=[case.name for case in layouts.CASES])
 def test_case_hits(case_results, case):
     result = case_results[case.name]
     hits = {rule for rule, items in result.hits.items() if items}

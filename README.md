@@ -89,4 +89,4 @@ Each command exits 2 with a message on a missing or unreadable source.
 
 ## Packages
 
-Placement uses OR-Tools CP-SAT (`ortools`), which is served, so no substitute was needed for it.
+Placement uses OR-Tools CP-SAT (`ortools`), which is served, so no substitute was needed for it. pytest runs its tests across the cores with `pytest-xdist`, and the tests marked `long` start first.

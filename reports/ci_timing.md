@@ -21,7 +21,7 @@ The characteriser ran 980 transients, 490 at each corner. On eight cores that to
 
 ## pytest
 
-pytest runs its tests across the cores with pytest-xdist (`-n` set to the core count, idle workers taking queued tests). The tests marked `long` start first, so that none of them is left running alone at the end. The deck cases are drawn and checked once for the whole run, by the first worker that needs them. pytest's own count was 105.8 s on eight cores and 247.4 s on two, against a goal of 90 s on eight cores, so the goal is not met (`signoff/pending`, row `scope:goal:pytest_time`).
+pytest runs its tests across the cores with pytest-xdist (`-n` set to the core count, idle workers taking queued tests). The tests marked `long` start first, so that none of them is left running alone at the end. The deck cases are drawn and checked once for the whole run, by the first worker that needs them. pytest's own count was 105.8 s on eight cores and 247.4 s on two, against a goal of 90 s on eight cores. A later clean-clone run on eight cores, of df9c70b, which differs from 6ce9227 only in this report and the pending list, took 78.1 s for pytest and 379 s for the whole of `.ci/run`, with every other step faster as well. The machine's speed varies that much from run to run, so the goal is not counted as met (`signoff/pending`, row `scope:goal:pytest_time`).
 
 Eight cores cannot finish the tests much faster, because they take about 680 core-seconds in all. This figure was measured with `/usr/bin/time` on each test file alone at 6ce9227, six workers on six cores. Three files take most of it:
 

@@ -3,13 +3,14 @@ PYTHON ?= .venv/bin/python
 BUILD := build
 JOBS ?= $(shell nproc)
 CONFIG := signoff/hullcheck.toml
+NO_LIBERTY := $(basename $(notdir $(shell grep -l '^liberty = false' cells/hc_*.toml)))
 
 # Make the environment only for the default PYTHON. An interpreter given on the command line is used as it is.
 ENVIRONMENT := $(if $(filter .venv/bin/python,$(PYTHON)),.venv/requirements.stamp)
 
-.PHONY: all cells verilog views extract kit-extract liberty kit-lvs kit-scan decks cases block critical-charge pytest signoff test clean
+.PHONY: all cells verilog views extract kit-extract liberty kit-lvs kit-scan decks access cases block critical-charge pytest signoff report test clean
 
-all: cells verilog kit-lvs decks block
+all: cells verilog kit-lvs decks access block
 
 # Python environment, made again whenever requirements.txt is newer
 .venv/requirements.stamp: requirements.txt
@@ -65,6 +66,21 @@ kit-scan: $(ENVIRONMENT)
 	@echo "make: $@ at $$(date +%T)"
 	$(PYTHON) -m hullcheck kit-scan --work $(BUILD)/check/kit --report $(BUILD)/kit_scan.md
 
+# OpenROAD's access points of every pin of every cell, in N and FS
+access: $(ENVIRONMENT) cells
+	@echo "make: $@ at $$(date +%T)"
+	mkdir -p $(BUILD)/access
+	for orient in N FS; do \
+		env ACCESS_ORIENT=$$orient ACCESS_LEF=$(BUILD)/lef ACCESS_OUT=$(BUILD)/access/$$orient \
+			openroad -exit -no_init flow/pin_access.tcl > $(BUILD)/access/$$orient.out 2>&1 \
+			|| { tail -20 $(BUILD)/access/$$orient.out; exit 1; }; \
+	done
+	$(PYTHON) -m hullcheck.access $(BUILD)/access/N/access.txt $(BUILD)/access/FS/access.txt
+
+# reports/cells.md from the build
+report: $(ENVIRONMENT) access
+	$(PYTHON) -m hullcheck report
+
 # every deck case, with its hits
 cases: $(ENVIRONMENT)
 	$(PYTHON) tests/cases/layouts.py $(BUILD)/cases/cases.gds
@@ -90,9 +106,9 @@ block: $(ENVIRONMENT) cells liberty
 		openroad -exit -no_init flow/block.tcl > $(BUILD)/block/flow.out 2>&1 || status=$$?; \
 	grep -E "^block:|DRT-0199|IFP-0001|DPL-0001|TAP-000" $(BUILD)/block/flow.out; \
 	grep -E "Elapsed|Maximum resident" $(BUILD)/block/flow.time; exit $$status
-	env BLOCK_OUT=$(BUILD)/block BLOCK_LIBERTY=$(BUILD)/lib/hullcheck_tt.lib sta -exit flow/sta.tcl \
-		> $(BUILD)/block/sta.rpt 2>&1 || { cat $(BUILD)/block/sta.rpt; exit 1; }
-	@grep -E "^worst slack" $(BUILD)/block/sta.rpt
+	env BLOCK_OUT=$(BUILD)/block BLOCK_LIBERTY=$(BUILD)/lib/hullcheck_tt.lib BLOCK_NO_LIBERTY="$(NO_LIBERTY)" \
+		sta -exit flow/sta.tcl > $(BUILD)/block/sta.rpt 2>&1 || { cat $(BUILD)/block/sta.rpt; exit 1; }
+	@grep -E "^sta:|^worst slack" $(BUILD)/block/sta.rpt
 	$(PYTHON) -m hullcheck.rows $(BUILD)/block/hc_block.def $(BUILD)/lef
 	$(PYTHON) flow/def2gds.py $(BUILD)/block/hc_block.def $(BUILD)/lef $(BUILD)/gds $(BUILD)/block/hc_block.gds
 	$(PYTHON) -m hullcheck check $(BUILD)/block/hc_block.gds --work $(BUILD)/check/block --report $(BUILD)/check/block.lyrdb
@@ -107,7 +123,7 @@ signoff: cells liberty verilog block
 	@status=0; signoff run $(CONFIG) || status=$$?; \
 	echo "pending items (signoff/pending):"; cat signoff/pending; exit $$status
 
-test: pytest kit-lvs decks kit-scan signoff
+test: pytest kit-lvs decks access kit-scan signoff
 
 clean:
 	rm -rf $(BUILD)

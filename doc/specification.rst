@@ -242,7 +242,7 @@ delay and power comparison use.
    * - ``hc_dcao22_1``
      - Plain DCVSL twin of ``hc_slao22_1``
      - sg13g2_a22oi_1 with sg13g2_inv_1
-     - planned
+     - built, no Liberty yet
    * - ``hc_buf_2``, ``hc_tiehi``, ``hc_tielo``, ``hc_nor4_1``,
        ``hc_oai211_1``, ``hc_aoi22_1``
      - As named
@@ -331,7 +331,8 @@ Metal1 alone, the nets are routed again with Metal2 (0.20 um, vertical, on
 the Metal2 tracks) and Via1 at the crossings of the Metal1 tracks, with
 Metal2 kept off every pin's track and each Metal2 piece stretched along its
 track to M2.d (0.144 um2). The cell's Metal2 goes into its LEF as an
-obstruction, and no cell of the library needs it yet. If that fails too, the
+obstruction. No routed cell of the library needs it yet; the drawn
+``hc_dcao22_1`` carries Metal2. If that fails too, the
 next best placement is tried, up to 12. A cell that none of them routes
 fails the build, and the message names the nets that clash. CP-SAT was tried
 first on the same grid and was given up: on
@@ -367,27 +368,43 @@ the cell (``hullcheck/layout/drawn.py``) when:
   than one piece through its Via1, two nets' Metal1 come closer than M1.b
   (M1.e beside Metal1 wider than 0.3 um) or their Metal2 closer than M2.b,
   or a Metal1 or Metal2 piece is under its least area (M1.d, M2.d);
-- cell Metal2 comes within M2.b of a pin's access: a 0.20 um Metal2 wire on
-  the pin's track over both of its landing points, stretched to M2.d
-  (0.72 um) about their middle.
+- cell Metal2 comes within M2.b of a pin's access window (below).
 
 The row rules of every generated cell then run as well. ``tests/test_drawn.py``
 moves each limit by 0.005 um.
 
-The last rule is weaker than the one that the router keeps and that
-``tests/test_route.py`` holds every library cell to: no cell Metal2 anywhere
-on a pin's Metal2 track. ``hc_dcao22_1`` is drawn this way (below) and is
-therefore not in the library.
+Pin access
+~~~~~~~~~~
+
+Each input and output pin is Metal1 that covers at least two Via1 landing
+points on one Metal2 track. Its access window is the 0.72 um of that track
+over both landing points: a 0.20 um Metal2 wire over them, stretched to M2.d
+(0.144 um2) about their middle, which holds a Via1, a Via2 and their end
+caps. Cell Metal2 may cross a pin's track, but it must keep M2.b (0.21 um)
+from the window. The router has vertical Metal2 only, on the tracks that no
+pin takes, so a routed cell never crosses a pin's track. A drawn cell may,
+and the generator refuses it when its Metal2 comes within M2.b of a window.
+
+Access is shown in three ways:
+
+- the generator refuses a blocked window (above);
+- OpenROAD's ``pin_access`` finds at least two access points for every pin
+  of every library cell, placed N and FS (``make access``, which runs
+  ``flow/pin_access.tcl`` in both orientations and holds the counts with
+  ``python -m hullcheck.access``), and ``reports/cells.md`` gives the least
+  over each cell's pins;
+- the routed block connects every pin of each cell that carries Metal2,
+  with a logic cell on both sides of it and one of them in a flipped row
+  (Routed block).
 
 The DCVSL AO22 pair
 -------------------
 
-*Partly built.* The schematics, the placement and the evaluate-twice
-testbench are built, and ``hc_dcao22_1`` has a drawn layout. Neither cell is
-in the library: the router does not route them, and the drawn layout of
-``hc_dcao22_1`` puts Metal2 on the tracks of its pins away from their landing
-points, which the architecture does not allow (see below). Both stay in
-``cells/dcvsl/``, and sign-off holds their rows to the schematics. Both cells compute F = A1 A2 + B1 B2 in dual rail, after the
+*Partly built.* ``hc_dcao22_1`` is in the library with a drawn layout,
+without Liberty until the pair is characterised with its latch and operand
+constraints. ``hc_slao22_1`` has its schematic, placement and
+evaluate-twice testbench in ``cells/dcvsl/``, outside the library, and no
+layout yet. Both cells compute F = A1 A2 + B1 B2 in dual rail, after the
 static-latched DCVSL gate of A Static Latched DCVSL Circuit for Asynchronous
 Pipeline Schemes (section III.2), resized for 1.2 V ``sg13_lv`` devices.
 ``hc_slao22_1`` is the static-latched cell and ``hc_dcao22_1`` its plain DCVSL
@@ -493,6 +510,22 @@ that rises from the spacer.
 
 .. list-table::
    :header-rows: 1
+   :widths: 70 30
+
+   * - Limit
+     - Cells
+   * - The output that carries the new result crosses VDD/2 at least 20 ps
+       before DONE rises.
+     - both
+   * - Q and Q_N do not cross VDD/2 when the result is unchanged.
+     - ``hc_slao22_1``
+   * - n1 and n2 are never both below VDD/2.
+     - both
+   * - Neither n1 nor n2 rises above VDD + 0.1 V.
+     - both
+
+.. list-table::
+   :header-rows: 1
    :widths: 30 70
 
    * - Figure
@@ -509,8 +542,8 @@ that rises from the spacer.
      - The largest of max(n1, n2) - VDD over the run
 
 On the schematics (``python -m hullcheck.twice --netlist`` on the sources
-of commit c4453ee, as ``tests/test_twice.py`` runs it), both cells meet
-every limit:
+of commit c4453ee, as ``tests/test_twice.py`` runs it for a cell that has
+no layout yet), both cells meet every limit:
 
 .. list-table::
    :header-rows: 1
@@ -547,7 +580,27 @@ every limit:
      - 0.504
      - 60.9
 
-Sign-off holds these rows to the extracted netlists once the layouts exist.
+Sign-off holds a library cell to these limits on the netlist that
+``signoff extract`` writes, with the bench ``twice_dcao22`` and its rows in
+``signoff/hullcheck.toml``. On the extracted ``hc_dcao22_1`` (``signoff run``
+at commit COMMIT1):
+
+.. list-table::
+   :header-rows: 1
+   :widths: 28 24 24 24
+
+   * - Corner
+     - ``lead_ps``
+     - ``rails_margin_v``
+     - ``rail_overshoot_mv``
+   * - tt
+     - 74.9
+     - 0.483
+     - 36.6
+   * - ss
+     - 123.4
+     - 0.438
+     - 45.3
 
 Layout of ``hc_dcao22_1``
 ~~~~~~~~~~~~~~~~~~~~~~~~~
@@ -574,40 +627,22 @@ REQ runs beside neither rail because n1 and n2 float at VDD while REQ rises,
 so any coupling from REQ lifts them towards the specification's overshoot
 limit of VDD + 0.1 V. The drawing therefore keeps REQ's wires off both rails
 and leaves the keeper links over the PMOS row, where they couple n1 to n2
-rather than REQ to either. Because the cell is not in the library, CI draws
-it only to hold it to the checks of drawn layouts (``tests/test_drawn.py``),
-and nothing on main extracts or routes it, so no figure of its extracted
-netlist is stated here. The evaluate-twice limits are held on its schematic
-(above) until it joins the library.
+rather than REQ to either.
 
-The block merge stretches the Metal2 and Metal3 pads that the detailed router
-leaves under their least area, and does so away from a neighbour where the
-middle has no room.
+Its Metal2 crosses the tracks of all twelve pins, outside their access
+windows (Pin access). With twelve pins on 19 of the 21 tracks, no cell Metal2
+fits between two pin tracks (0.19 um between their columns, under Metal2's
+0.20 um). The tree's f and m need two links under its gate row, where the
+0.74 um devices leave one Metal1 lane, and a column between two gates costs
+0.17 um that the NMOS row does not have. A layout that kept Metal2 off every
+pin's whole track, as the router does, would therefore need more than one
+site over the least width.
 
-Its Metal2 crosses the tracks of all twelve pins outside their access, which
-``tests/test_route.py`` refuses for a library cell. With twelve pins on 19 of
-the 21 tracks, no cell Metal2 fits between two pin tracks (0.19 um between
-their columns, under Metal2's 0.20 um), so every link under or over the pins
-would have to be Metal1; the tree's f and m need two links under its gate row,
-where the 0.74 um devices leave one Metal1 lane, and a column between two gates
-costs 0.17 um that the NMOS row does not have. The cell needs a decision on the
-rule or on its width before it joins the library.
-
-.. list-table::
-   :header-rows: 1
-   :widths: 70 30
-
-   * - Limit
-     - Cells
-   * - The output that carries the new result crosses VDD/2 at least 20 ps
-       before DONE rises.
-     - both
-   * - Q and Q_N do not cross VDD/2 when the result is unchanged.
-     - ``hc_slao22_1``
-   * - n1 and n2 are never both below VDD/2.
-     - both
-   * - Neither n1 nor n2 rises above VDD + 0.1 V.
-     - both
+The cell passes the kit's LVS deck (``make kit-lvs``) and sign-off's drc,
+abutment, lvs, pex, lef, original, logic and routed checks, and its
+extracted netlist meets the evaluate-twice limits (above). OpenROAD finds 3
+access points for REQ and each operand pin, 4 for Q and DONE and 5 for Q_N,
+the same in N and FS (``reports/cells.md``).
 
 Corners
 -------
@@ -806,6 +841,33 @@ Each rule has a clean and a violating case in ``tests/cases/``, drawn by
 Python. A gap cut into a ring must be flagged, and so must a sensitive pair
 moved 0.005 um inside its limit, whose clean twin sits exactly at the limit.
 
+Sign-off also plants four faults in a copy of the project, each a patch under
+``tests/faults/`` that draws one library cell wrongly, and ``make decks``
+must name the rule that it breaks.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 22 56 22
+
+   * - Fault
+     - What the patch draws
+     - Rule
+   * - ``ring_gap``
+     - A gap in the inner p+ stripe of ``hc_inv_1``
+     - RING.closed
+   * - ``tap_unseen``
+     - ``hc_tap_1`` without its ``sub!`` label, so that the kit's LVS sees no
+       ``ptap1``
+     - TAP.seen
+   * - ``tap_wrong_supply``
+     - ``hc_tap_1`` with its p+ region tied to VDD
+     - TAP.net
+   * - ``sensitive_inside``
+     - A tab of n2's PMOS diffusion in ``hc_dcao22_1`` that reaches to 0.997 um
+       of n1's. The generator measures only the placed regions, so the cell
+       still builds.
+     - SENS.spacing
+
 Kit scan
 ~~~~~~~~
 
@@ -927,7 +989,7 @@ Routed block and next release
 
 ``make block`` has OpenROAD place and route ``hc_block`` (``flow/block.v``),
 which uses every row cell on ``hc_site``. ``flow/block.tcl`` floorplans four
-flipped rows, lays the tracks of the row, puts ``hc_tap_1`` at both ends of
+rows of 60 sites, alternately flipped, lays the tracks of the row, puts ``hc_tap_1`` at both ends of
 each row and at most 20 um apart, draws Metal1 rails along the rows with
 Metal4 straps as the supply pins, places the cells, fills each gap with
 ``hc_fill_*`` cells before routing and routes with the detailed router. It
@@ -942,7 +1004,16 @@ routed DEF with the cells' GDS and stretches along Metal2 each Metal2 pad
 that the detailed router leaves under M2.d (0.144 um2) where it stacks Via1
 and Via2, after checking M2.b to every other piece (a pad with no room fails
 the merge), the decks run on the result, and signoff's
-``routed`` check holds it to DRC and LVS. In the next release the block
+``routed`` check holds it to DRC and LVS.
+
+The block places each DCVSL cell by hand, before the other cells, between
+the two inverters that drive its first operand pairs, so that its pins are
+reached with a logic cell on both sides. ``hc_dcao22_1`` stands in the
+flipped row 1. ``tests/test_block.py`` holds every cell that carries Metal2
+to logic neighbours on both sides, with one such cell in a flipped row.
+OpenSTA treats a cell without Liberty as a black box and names it in
+``build/block/sta.rpt``, and any other cell missing from the Liberty stops the
+timing run. In the next release the block
 grows into an asynchronous FIFO stage after Design of an Asynchronous Library
 and an Interface for Heterogeneous Systems (section III) and the dual-rail,
 half-handshake pipeline of A Static Latched DCVSL Circuit for Asynchronous

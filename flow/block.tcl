@@ -47,7 +47,7 @@ set site_width 0.48
 set row_height 5.46
 set core_x [expr {10 * $site_width}]
 set core_y $row_height
-set core_sites 44
+set core_sites 60
 set core_rows 4
 set core_right [expr {$core_x + $core_sites * $site_width}]
 set core_top [expr {$core_y + $core_rows * $row_height}]
@@ -64,6 +64,23 @@ make_tracks Metal5 -x_offset 0.24 -x_pitch 0.48 -y_offset 0.0 -y_pitch 0.42
 
 # Taps at both ends of each row and at most 20 um apart
 tapcell -distance 20 -tapcell_master hc_tap_1 -endcap_master hc_tap_1
+
+# Place each DCVSL cell by hand between two inverters that drive it, so that its pins are reached with
+# neighbours on both sides; row 1 is flipped (FS), row 2 is not
+proc place_firm {row first_site names} {
+    set orientation [expr {$row % 2 ? "MX" : "R0"}]
+    set x [expr {$::core_x + $first_site * $::site_width}]
+    set y [expr {$::core_y + $row * $::row_height}]
+    foreach name $names {
+        set instance [[ord::get_db_block] findInst $name]
+        if {$instance eq "NULL"} {
+            fail "instance $name is not in the netlist"
+        }
+        place_inst -name $name -location [list $x $y] -orientation $orientation -status FIRM
+        set x [expr {$x + [ord::dbu_to_microns [[$instance getMaster] getWidth]]}]
+    }
+}
+place_firm 1 12 {u2_0 u_dcao u2_1}
 
 # Power: Metal1 rails that follow the rows, Metal4 straps that are the pins
 add_global_connection -net VDD -pin_pattern {^VDD$} -power

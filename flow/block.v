@@ -1,8 +1,10 @@
 // hullcheck test block: every row logic cell of the library
-module hc_block (a, y, z);
+module hc_block (a, req, y, z, q, q_n, done);
   input  [3:0] a;
+  input  req;
   output [3:0] y;
   output z;
+  output q, q_n, done;
 
   wire [3:0] s1, s2, s3, s4;
   wire all_high;
@@ -35,4 +37,8 @@ module hc_block (a, y, z);
   // the stage outputs meet again in a NAND4 and an AOI21
   hc_nand4_1 u_nand (.A(s2[0]), .B(s2[1]), .C(s2[2]), .D(s2[3]), .Y(all_high));
   hc_aoi21_1 u_aoi (.A1(s3[0]), .A2(s3[1]), .B1(all_high), .Y(z));
+
+  // the DCVSL twin on the complementary pairs s1 and s2, (a0 a1 + a2 a3) in dual rail
+  hc_dcao22_1 u_dcao (.REQ(req), .A1(s1[0]), .A1_N(s2[0]), .A2(s1[1]), .A2_N(s2[1]),
+                      .B1(s1[2]), .B1_N(s2[2]), .B2(s1[3]), .B2_N(s2[3]), .Q(q), .Q_N(q_n), .DONE(done));
 endmodule

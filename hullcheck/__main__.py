@@ -99,7 +99,7 @@ def build_comparison(arguments):
 
 
 def build_report(arguments):
-    text = report.cells_report(arguments.cells, arguments.build, arguments.lef)
+    text = report.cells_report(arguments.cells, arguments.build, arguments.lef, arguments.access, arguments.library)
     Path(arguments.out).write_text(text)
     print(f"report: wrote {arguments.out}", flush=True)
     return 0
@@ -162,6 +162,8 @@ def main(argv=None):
     command.add_argument("--cells", default="cells", help="folder of cell sources")
     command.add_argument("--build", default="build")
     command.add_argument("--lef", default="lef")
+    command.add_argument("--access", nargs="+", default=["build/access/N/access.txt", "build/access/FS/access.txt"])
+    command.add_argument("--library", default="build/gds/library.gds")
     command.add_argument("--out", default="reports/cells.md")
     command.set_defaults(function=build_report)
     arguments = parser.parse_args(argv)

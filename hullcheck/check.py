@@ -35,19 +35,28 @@ class CellResult:
     not_applicable: dict = field(default_factory=dict)
     notes: dict = field(default_factory=dict)
 
-    def smallest_spacing(self):
-        """The smallest spacing over every sensitive pair of the cell, in um, or None."""
-        values = []
+    def pair_spacings(self):
+        """The smallest spacing of each sensitive pair (group, net, net) over its placements, in um, or
+        None where the deck found the pair farther apart than it looks."""
+        spacings = {}
         for note in self.notes.get("SENS.pairs", []):
             words = note.split()
             if len(words) != 5:
                 raise CheckError(f"{self.name}: cannot read sensitive pair '{note}'")
+            key = tuple(words[:3])
             if words[3] == "far":
+                spacings.setdefault(key, None)
                 continue
             try:
-                values.append(float(words[3]))
+                value = float(words[3])
             except ValueError:
                 raise CheckError(f"{self.name}: cannot read sensitive pair '{note}'") from None
+            spacings[key] = value if spacings.get(key) is None else min(spacings[key], value)
+        return spacings
+
+    def smallest_spacing(self):
+        """The smallest spacing over every sensitive pair of the cell, in um, or None."""
+        values = [value for value in self.pair_spacings().values() if value is not None]
         return min(values) if values else None
 
     def verdict(self, rule):

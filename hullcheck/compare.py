@@ -133,7 +133,13 @@ def preamble(commit, work):
 def comparison(cells_folder, lef_folder, liberty_folder, commit, kit_netlists, work):
     kit_areas = report.kit_areas()
     cells = [cell for cell in sources.load_all(cells_folder) if cell.kind == "logic" and cell.nearest_kit]
+
+    # leave out a cell with no Liberty yet, and name it
+    waiting = [cell.name for cell in cells if not cell.liberty]
+    cells = [cell for cell in cells if cell.liberty]
     lines = ["# Kit comparison", ""] + preamble(commit, work)
+    if waiting:
+        lines += [f"Not compared, because they have no Liberty yet: {', '.join(waiting)}.", ""]
     for corner in bench.corners():
         ours = libread.read(Path(liberty_folder) / f"hullcheck_{corner.name}.lib")
         kit = libread.read(corner.kit_liberty())

@@ -66,8 +66,8 @@ def read_def(path):
                 if "UNPLACED" in line or "+" not in line:
                     raise RowError(f"{path}:{number}: component not placed")
                 raise RowError(f"{path}:{number}: cannot read component")
-            name, master, _, x, y, _ = match.groups()
-            components.append({"name": name, "master": master, "x": int(x), "y": int(y)})
+            name, master, _, x, y, orient = match.groups()
+            components.append({"name": name, "master": master, "x": int(x), "y": int(y), "orient": orient})
     if not rows:
         raise RowError(f"{path}: no rows")
     return scale, rows, components

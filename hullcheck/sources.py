@@ -53,6 +53,7 @@ class Cell:
     outputs: list = field(default_factory=list)
     function: dict = field(default_factory=dict)
     nearest_kit: str = ""
+    nearest_kit_after: str = ""   # a kit cell behind the nearest one, as an inverter behind an AOI
     devices: list = field(default_factory=list)
     sensitive: list = field(default_factory=list)
     latch: dict = field(default_factory=dict)
@@ -102,7 +103,7 @@ def load(path):
         return data[key]
 
     known = {"name", "kit", "kind", "sites", "ports", "inputs", "outputs", "function",
-             "nearest_kit", "device", "sensitive", "latch", "layout", "liberty"}
+             "nearest_kit", "nearest_kit_after", "device", "sensitive", "latch", "layout", "liberty"}
     unknown = sorted(set(data) - known)
     if unknown:
         raise SourceError(f"{path}: unknown key {unknown[0]}")
@@ -123,6 +124,7 @@ def load(path):
     cell = Cell(name=name, kind=kind, sites=sites, ports=need("ports", list), path=path,
                 inputs=data.get("inputs", []), outputs=data.get("outputs", []),
                 function=data.get("function", {}), nearest_kit=data.get("nearest_kit", ""),
+                nearest_kit_after=data.get("nearest_kit_after", ""),
                 sensitive=data.get("sensitive", []), latch=data.get("latch", {}), layout=data.get("layout", {}))
     if not isinstance(cell.layout, dict):
         raise SourceError(f"{path}: 'layout' must be a table")

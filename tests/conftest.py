@@ -21,9 +21,11 @@ def pytest_collection_modifyitems(items):
     items.sort(key=lambda item: item.get_closest_marker("long") is None)
 
 
+# the DCVSL pair, wherever each cell stands: in the library, or in cells/dcvsl while it has no layout
 @pytest.fixture(scope="session")
 def dcvsl():
-    return {cell.name: cell for cell in sources.load_all(ROOT / "cells" / "dcvsl")}
+    found = sources.load_all(ROOT / "cells") + sources.load_all(ROOT / "cells" / "dcvsl")
+    return {cell.name: cell for cell in found if cell.name in ("hc_slao22_1", "hc_dcao22_1")}
 
 
 @pytest.fixture(scope="session")

@@ -160,3 +160,39 @@ def test_two_small_pads_keep_their_space_when_grown(root):
     print(pieces(layout, top))
     assert metal.count() == 2
     assert metal.space_check(210).is_empty()
+
+
+@pytest.mark.parametrize("waiting,passes", [("hc_dcao22_1", True), ("", False)])
+def test_timing_names_black_boxes_and_refuses_any_other(root, waiting, passes):
+    environment = dict(os.environ, BLOCK_OUT=str(root / "build/block"),
+                       BLOCK_LIBERTY=str(root / "build/lib/hullcheck_tt.lib"), BLOCK_NO_LIBERTY=waiting)
+    result = subprocess.run(["sta", "-exit", str(root / "flow/sta.tcl")], cwd=root, env=environment,
+                            capture_output=True, text=True, timeout=300)
+    output = result.stdout + result.stderr
+    print(output[-600:])
+    if passes:
+        assert result.returncode == 0
+        assert "sta: u_dcao (hc_dcao22_1) is a black box until its Liberty exists" in output
+    else:
+        assert result.returncode != 0 and "sta: u_dcao (hc_dcao22_1) has no Liberty cell" in output
+
+
+def test_cells_with_metal2_sit_between_logic_cells_one_flipped(root):
+    scale, _, components = rows.read_def(root / "build/block/hc_block.def")
+    widths = rows.macro_widths(root / "build/lef")
+    carrying = {path.stem for path in (root / "build/lef").glob("hc_*.lef") if "LAYER Metal2" in path.read_text()}
+    print("cells with Metal2:", sorted(carrying))
+    assert "hc_dcao22_1" in carrying
+    placed = [component for component in components if component["master"] in carrying]
+    assert {component["master"] for component in placed} == carrying
+    for component in placed:
+        right = component["x"] + round(widths[component["master"]] * scale)
+        beside = {side: next((other["master"] for other in components if other["y"] == component["y"] and
+                              (other["x"] + round(widths[other["master"]] * scale), other["x"])[index] == edge),
+                             None)
+                  for side, index, edge in (("left", 0, component["x"]), ("right", 1, right))}
+        print(component["name"], component["master"], component["orient"], beside)
+        for side, master in beside.items():
+            assert master is not None and not master.startswith(("hc_tap", "hc_fill")), \
+                f"{component['name']} has no logic cell on its {side}"
+    assert any(component["orient"] == "FS" for component in placed)

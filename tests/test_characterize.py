@@ -106,10 +106,27 @@ def test_characteriser_exits_2(root, tmp_path, case, output, message):
     assert not list((tmp_path / "lib").glob("*.lib"))
 
 
+def test_a_cell_with_no_liberty_yet_is_left_out(root, tmp_path):
+    cells = tmp_path / "cells"
+    cells.mkdir()
+    for name in ("hc_dcao22_1", "hc_fill_1"):
+        for suffix in (".toml", ".spice"):
+            shutil.copy(root / "cells" / f"{name}{suffix}", cells)
+    (tmp_path / "netlists").mkdir()
+    command = [sys.executable, "-m", "hullcheck", "characterize", "--cells", str(cells), "--netlists",
+               str(tmp_path / "netlists"), "--lef", str(root / "lef"), "--out", str(tmp_path / "lib"), "--jobs", "1"]
+    result = subprocess.run(command, cwd=root, capture_output=True, text=True, timeout=300)
+    print(result.stdout, result.stderr)
+    assert result.returncode == 0
+    assert "hc_dcao22_1 left out, its source says liberty = false" in result.stdout
+    text = (tmp_path / "lib" / "hullcheck_tt.lib").read_text()
+    assert "cell (hc_fill_1)" in text and "hc_dcao22_1" not in text
+
+
 def test_verilog_delays_equal_their_liberty_entries(root, cells):
     library = libread.read(root / "lib" / "hullcheck_tt.lib")
     for name, cell in sorted(cells.items()):
-        if not cell.outputs:
+        if not cell.outputs or not cell.liberty:
             continue
         text = (root / "verilog" / f"{name}.v").read_text()
         for pin, output, rise, fall in re.findall(r"\((\w+) => (\w+)\) = \(([0-9.]+), ([0-9.]+)\);", text):

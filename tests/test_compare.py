@@ -194,3 +194,14 @@ def test_inverter_leakage_and_energy_against_a_second_simulation(root, tmp_path,
           f"bench {inverter['leakage']:.2f} pW, {inverter['energy'] * 1e3:.3f} fJ")
     assert inverter["leakage"] == pytest.approx(leakage * 1e12, rel=0.01)
     assert inverter["energy"] * 1e3 == pytest.approx(energy * 1e15, rel=0.05)
+
+
+def test_a_cell_with_no_liberty_yet_is_named_and_not_compared(root, tmp_path, monkeypatch):
+    for suffix in (".toml", ".spice"):
+        (tmp_path / f"hc_dcao22_1{suffix}").write_text((root / "cells" / f"hc_dcao22_1{suffix}").read_text())
+    monkeypatch.setattr(bench, "corners", lambda: [TT])
+    monkeypatch.setattr(compare.libread, "read", lambda path: None)
+    text = compare.comparison(tmp_path, root / "lef", tmp_path, "0000000", tmp_path, tmp_path / "work")
+    print(text)
+    assert "Not compared, because they have no Liberty yet: hc_dcao22_1." in text
+    assert "| hc_dcao22_1 |" not in text

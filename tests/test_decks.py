@@ -85,6 +85,15 @@ def test_smallest_spacing_reads_notes():
         result.smallest_spacing()
 
 
+@pytest.mark.parametrize("order", [1, -1])
+def test_pair_spacings_take_the_least_placement_in_both_orders(order):
+    notes = ["rails n1 n2 1.630 top@0,0", "rails n1 n2 1.410 top@4,0", "latch x y far top@0,0",
+             "latch x y 2.200 top@4,0"][::order]
+    spacings = check.CellResult("probe", notes={"SENS.pairs": notes}).pair_spacings()
+    print(spacings)
+    assert spacings == {("rails", "n1", "n2"): pytest.approx(1.41), ("latch", "x", "y"): pytest.approx(2.2)}
+
+
 def run_command(*arguments):
     return subprocess.run([sys.executable, "-m", "hullcheck", "check", *map(str, arguments)],
                           capture_output=True, text=True)

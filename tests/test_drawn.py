@@ -8,8 +8,8 @@ from hullcheck.layout import draw, drawn
 
 
 @pytest.fixture
-def twin(dcvsl):
-    return copy.deepcopy(dcvsl["hc_dcao22_1"])
+def twin(cells):
+    return copy.deepcopy(cells["hc_dcao22_1"])
 
 
 def build(cell):
@@ -187,6 +187,23 @@ def test_metal1_under_its_least_area_fails(twin):
     errors = build(twin)
     print(errors)
     assert any("Metal1 of n1 at (1.61, 3.04) is under its least area" in error for error in errors)
+
+
+def test_metal2_crossing_pin_tracks_outside_their_access_passes(cells):
+    """The library's twin as drawn: f's lane under the operand pins crosses their tracks below the access."""
+    cell = copy.deepcopy(cells["hc_dcao22_1"])
+    layout = draw.new_layout()
+    canvas = draw.Canvas(layout, layout.create_cell(cell.name))
+    canvas.width = cell.width
+    draw.draw_template(canvas, cell)
+    terminals = draw.draw_devices(canvas, cell, drawn.placement(cell, cell.layout))
+    routes = drawn.routes(cell, cell.layout, terminals)
+    crossed = sorted(pin for pin, box in routes.pins.items() for net, boxes in routes.metal2.items()
+                     if net != pin for left, bottom, right, top in boxes
+                     if left < (box[0] + box[2]) // 2 < right)
+    print("pin tracks crossed by other nets' Metal2:", crossed)
+    assert {"A1", "A1_N", "A2", "A2_N", "B1", "B1_N", "B2", "B2_N"} <= set(crossed)
+    assert drawn.check(cell, terminals, routes) == []
 
 
 @pytest.mark.parametrize("top,fails", [(3.74, False), (3.745, True)])

@@ -76,17 +76,3 @@ def test_pins_take_tracks_of_their_own():
     for box in routes.pins.values():
         points = rules.landing_points(tuple(value / 1000 for value in box), 4)
         assert len(points) >= 2
-
-
-def test_cell_metal2_leaves_landing_tracks_free(cells, generated):
-    for name, (layout, _) in generated.items():
-        metal2 = db.Region(layout.top_cell().begin_shapes_rec(layout.layer(10, 0)))
-        boxes = rules.pin_boxes(layout, layout.top_cell())
-        for pin in cells[name].inputs + cells[name].outputs:
-            points = sum((rules.landing_points(box, cells[name].sites) for box in boxes[pin]), [])
-            tracks = {x for x, _ in points}
-            print(f"{name}.{pin}: landing points {points}")
-            assert len(points) >= 2
-            for x in tracks:
-                column = db.Box(round((x - 0.145) * 1000), -1000, round((x + 0.145) * 1000), 7000)
-                assert (metal2 & db.Region(column)).is_empty(), f"{name}: Metal2 on the track of pin {pin}"

@@ -227,7 +227,8 @@ def test_empty_and_headless_waveforms_fail(tmp_path):
         print(error.value)
 
 
-# The limits on the schematics, until the layouts exist
+# The limits on the schematic of a cell that has no layout yet; signoff's [[spec]] rows hold a library cell's
+# extracted netlist to them
 
 LIMITS = {"lead_ps": (20, None), "unchanged_margin_v": (0, None), "rails_margin_v": (0, None),
           "rail_overshoot_mv": (None, 100)}
@@ -238,7 +239,7 @@ LIMITS = {"lead_ps": (20, None), "unchanged_margin_v": (0, None), "rails_margin_
 @pytest.mark.ngspice
 @pytest.mark.parametrize("run", [run.number for run in twice.RUNS])
 @pytest.mark.parametrize("corner", ["tt", "ss"])
-@pytest.mark.parametrize("cell", ["hc_slao22_1", "hc_dcao22_1"])
+@pytest.mark.parametrize("cell", sorted(path.stem for path in (ROOT / "cells" / "dcvsl").glob("hc_*.spice")))
 def test_schematics_meet_the_limits(tmp_path, cell, corner, run):
     result = run_command("--netlist", ROOT / "cells" / "dcvsl" / f"{cell}.spice", "--corner", corner,
                          "--run", str(run), "--work", tmp_path)
@@ -254,6 +255,6 @@ def test_schematics_meet_the_limits(tmp_path, cell, corner, run):
 
 
 def test_unknown_run_exits_2():
-    result = run_command("--netlist", ROOT / "cells" / "dcvsl" / "hc_dcao22_1.spice", "--corner", "tt", "--run", "5")
+    result = run_command("--netlist", ROOT / "cells" / "hc_dcao22_1.spice", "--corner", "tt", "--run", "5")
     print(result.stderr)
     assert result.returncode == 2 and "no run 5; the runs are 1 to 4" in result.stderr

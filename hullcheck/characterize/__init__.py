@@ -18,6 +18,12 @@ def library_name(corner):
 def characterize(cells_folder, netlists, lef_folder, out, jobs=None):
     """Characterise every logic cell at every corner and write one Liberty file a corner."""
     cells = sources.load_all(cells_folder)
+
+    # leave out a cell whose source says it has no Liberty yet
+    for cell in cells:
+        if not cell.liberty:
+            print(f"characterise: {cell.name} left out, its source says liberty = false", flush=True)
+    cells = [cell for cell in cells if cell.liberty]
     logic_cells = [cell for cell in cells if cell.kind == "logic"]
     start = time.perf_counter()
     corners, grids, results = run.run_all(logic_cells, netlists, Path(out) / "runs", jobs)
@@ -36,6 +42,9 @@ def characterize(cells_folder, netlists, lef_folder, out, jobs=None):
         paths.append(path)
     transients = sum(len(result.points) for result in results)
     spent = sum(result.seconds for result in results)
+    if not transients:
+        print("characterise: no logic cell to simulate", flush=True)
+        return paths
     cores = jobs or len(os.sched_getaffinity(0))
     print(f"characterise: {transients} transients, {spent:.1f} s of ngspice, {spent / transients:.3f} core-s "
           f"a transient; {wall:.1f} s of wall time on {cores} cores, {wall / (spent / cores):.2f} times "

@@ -9,7 +9,8 @@ The decks are proved on a small library of the project's own, drawn on a 5.46 um
 You need the tools of an IHP SG13G2 open-source flow on `PATH` (KLayout, Magic, Netgen, ngspice and OpenROAD), the kit under `$PDK_ROOT/ihp-sg13g2`, and `signoff`, the sign-off command that judges what the project builds. Python packages are pinned in `requirements.txt`; `.ci/run` shows the whole installation. The first `make` creates the Python environment in `.venv` from `requirements.txt`, and makes it again whenever that file is newer. If you give another interpreter with `make PYTHON=...`, it is used as it is and `.venv` is left alone.
 
 ```
-make        # build every cell (GDS, LEF, Verilog), compare each with its schematic in the kit's LVS deck, run the decks
+make        # build every cell (GDS, LEF, Verilog), compare each with its schematic in the kit's LVS deck, run the decks,
+            # count each pin's access points in OpenROAD and route the block
 make test   # the above, then pytest, the extraction, and a whole signoff run
 ```
 
@@ -28,6 +29,7 @@ Each cell is generated from two sources in `cells/`. `NAME.toml` gives the devic
 | `hc_inv_1` | Y = !A | 4 | 10.48 | sg13g2_inv_1 | 5.44 |
 | `hc_nand4_1` | Y = !(A & B & C & D) | 7 | 18.35 | sg13g2_nand4_1 | 10.89 |
 | `hc_aoi21_1` | Y = !((A1 & A2) \| B1) | 6 | 15.72 | sg13g2_a21oi_1 | 9.07 |
+| `hc_dcao22_1` | plain DCVSL AO22 in dual rail, with DONE (no Liberty yet) | 21 | 55.04 | sg13g2_a22oi_1 + sg13g2_inv_1 | 16.33 |
 | `hc_tap_1` | solid, fully contacted ptap1 and ntap1 | 2 | 5.24 | sg13g2_fill_2 | 3.63 |
 | `hc_fill_1` | rails and solid ring regions | 1 | 2.62 | sg13g2_fill_1 | 1.81 |
 | `hc_fill_2` | rails and rings | 2 | 5.24 | sg13g2_fill_2 | 3.63 |
@@ -37,13 +39,13 @@ The areas are the LEF sizes that `python -m hullcheck report` writes into `repor
 
 A placement solver (OR-Tools CP-SAT) orders and flips the fingers of each row, sharing diffusion where it can, and a grid router joins the nets in Metal1. Rows of more than eight fingers are ordered by a seeded annealing search instead, and a cell wider than 6 um gets an inner ring contact strapped to its rail in each row. A cell source may instead give its placement and every wire in a `[layout]` table, which the generator draws and checks (specification, section Drawn layouts).
 
-The DCVSL AO22 pair, `hc_slao22_1` and `hc_dcao22_1`, has its sources and schematics in `cells/dcvsl/`, outside the library. The router routes neither. `hc_dcao22_1` has a drawn layout, but its Metal2 crosses the Metal2 tracks of its pins away from their landing points, which the library's rule does not allow; `hc_slao22_1` has no layout yet. You can run their evaluate-twice testbench on a schematic or netlist by hand:
+The DCVSL twin `hc_dcao22_1` is in the library with a layout drawn in its source. Its Metal2 crosses the Metal2 tracks of its pins, but keeps clear of each pin's access window (specification, section Pin access). It has no Liberty until the DCVSL pair is characterised, so the characteriser and the kit comparison leave it out and OpenSTA times the block around it. The static-latched `hc_slao22_1` has its sources in `cells/dcvsl/`, outside the library, and no layout yet. You can run the evaluate-twice testbench of either cell on a schematic or netlist by hand:
 
 ```
 .venv/bin/python -m hullcheck.twice --netlist cells/dcvsl/hc_slao22_1.spice --corner tt
 ```
 
-It prints `lead_ps`, `unchanged_margin_v`, `rails_margin_v` and `rail_overshoot_mv`, whose limits are in the specification, and exits 2 when a simulation or a crossing is missing. `--run N` runs only the Nth of the four runs, and the figures are then those of that run. After a change to one cell, `make cells ONLY=NAME` rebuilds that cell and the library file. Adding a cell takes its two sources, its name in `signoff/hullcheck.toml` and its use in `flow/block.v`. The block flow and the GDS merge find the cells in `cells/`.
+It prints `lead_ps`, `unchanged_margin_v`, `rails_margin_v` and `rail_overshoot_mv`, whose limits are in the specification, and exits 2 when a simulation or a crossing is missing. signoff runs it on the extracted netlist of each library cell (the bench `twice_dcao22`). `--run N` runs only the Nth of the four runs, and the figures are then those of that run. After a change to one cell, `make cells ONLY=NAME` rebuilds that cell and the library file. Adding a cell takes its two sources, its name in `signoff/hullcheck.toml` and its use in `flow/block.v`. The block flow and the GDS merge find the cells in `cells/`.
 
 ## The decks
 
@@ -77,7 +79,8 @@ The limits are in `decks/limits.toml`. `make decks` checks the library, and `mak
 | `python -m hullcheck lef` | writes `build/lef` from the GDS alone |
 | `python -m hullcheck verilog` | writes the functional models into `build/verilog` |
 | `python -m hullcheck kit-lvs` | runs the kit's LVS deck, flat, on each cell against its schematic, one run folder a cell |
-| `python -m hullcheck report` | writes `reports/cells.md` from the built placement reports and LEF |
+| `python -m hullcheck report` | writes `reports/cells.md` from the built placement reports, LEF and access reports, with a run of the sensitive deck |
+| `python -m hullcheck.access` | holds every pin of every cell to two access points in the reports of `flow/pin_access.tcl` |
 | `python -m hullcheck characterize` | writes the Liberty of each corner into `build/lib` from the extracted netlists |
 | `python -m hullcheck compare` | writes `reports/kit_comparison.md` from the Liberty and the kit's |
 | `python -m hullcheck check` | runs the three decks (above) |

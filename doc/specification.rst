@@ -583,7 +583,7 @@ no layout yet), both cells meet every limit:
 Sign-off holds a library cell to these limits on the netlist that
 ``signoff extract`` writes, with the bench ``twice_dcao22`` and its rows in
 ``signoff/hullcheck.toml``. On the extracted ``hc_dcao22_1`` (``signoff run``
-at commit COMMIT1):
+at commit c5bdafc):
 
 .. list-table::
    :header-rows: 1
@@ -619,7 +619,8 @@ beside neither rail. The output inverters share a VSS column that carries
 the inner p+ contact; the NOR and DONE's inverter share their diffusion, with
 the gates of Q_N, Q and o over each other in both rows and joined by straps.
 The pins of Q_N, Q and DONE stand over the PMOS row. The smallest (n1, n2)
-spacing is 1.63 um, in both rows; the goal of 2 um is not reached, because in
+spacing that the sensitive deck measures is 1.63 um, in both rows
+(``reports/cells.md`` at commit c5bdafc); the goal of 2 um is not reached, because in
 the one-diffusion tree only the regions t1, f and m lie between n2 and n1, and
 the NMOS row has 0.13 um to spare at 21 sites.
 
@@ -642,7 +643,7 @@ The cell passes the kit's LVS deck (``make kit-lvs``) and sign-off's drc,
 abutment, lvs, pex, lef, original, logic and routed checks, and its
 extracted netlist meets the evaluate-twice limits (above). OpenROAD finds 3
 access points for REQ and each operand pin, 4 for Q and DONE and 5 for Q_N,
-the same in N and FS (``reports/cells.md``).
+the same in N and FS (``reports/cells.md`` at commit c5bdafc).
 
 Corners
 -------

@@ -12,6 +12,7 @@ from .row import GRID, ROW, ring_tap, solid_tap
 LIMITS = Path(__file__).resolve().parent.parent / "decks" / "limits.toml"
 
 KINDS = ("logic", "tap", "fill")
+WIDER = {"hc_slao22_1"}              # the latch's 12 pins and keeper links are not in the diffusion bound
 DEVICE_TYPES = {"nmos": "sg13_lv_nmos", "pmos": "sg13_lv_pmos"}
 
 
@@ -59,6 +60,7 @@ class Cell:
     latch: dict = field(default_factory=dict)
     layout: dict = field(default_factory=dict)
     liberty: bool = True          # false: not characterised yet, so its Verilog model has no specify block
+    wider: str = ""               # why the cell takes two sites over its least width
     path: Path = None
 
     @property
@@ -72,6 +74,11 @@ class Cell:
 
     def taps(self):
         return solid_tap(self.sites) if self.solid else ring_tap(self.sites)
+
+    @property
+    def sites_over_least(self):
+        """How many sites the cell may take over its least width."""
+        return 2 if self.wider else 1
 
     @property
     def spacing_limit(self):
@@ -103,7 +110,7 @@ def load(path):
         return data[key]
 
     known = {"name", "kit", "kind", "sites", "ports", "inputs", "outputs", "function",
-             "nearest_kit", "nearest_kit_after", "device", "sensitive", "latch", "layout", "liberty"}
+             "nearest_kit", "nearest_kit_after", "device", "sensitive", "latch", "layout", "liberty", "wider"}
     unknown = sorted(set(data) - known)
     if unknown:
         raise SourceError(f"{path}: unknown key {unknown[0]}")
@@ -131,6 +138,13 @@ def load(path):
     cell.liberty = data.get("liberty", True)
     if not isinstance(cell.liberty, bool):
         raise SourceError(f"{path}: 'liberty' must be true or false")
+
+    # the one cell that may take a second site over its least width, with its reason
+    cell.wider = data.get("wider", "")
+    if not isinstance(cell.wider, str):
+        raise SourceError(f"{path}: 'wider' must be the reason, as a string")
+    if cell.wider and name not in WIDER:
+        raise SourceError(f"{path}: only {', '.join(sorted(WIDER))} may take two sites over the least width")
     for port in ("VDD", "VSS"):
         if port not in cell.ports:
             raise SourceError(f"{path}: port {port} missing")

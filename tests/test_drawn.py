@@ -96,6 +96,17 @@ def test_width_two_sites_over_the_least_fails(twin):
         drawn.placement(twin, twin.layout)
 
 
+@pytest.mark.parametrize("sites,fails", [(22, False), (23, True)])
+def test_a_wider_cell_takes_two_sites_over_the_least_and_no_more(twin, sites, fails):
+    twin.sites, twin.wider = sites, "a reason"
+    twin.layout["windows"]["pmos"] = 1.7        # a wider cell moves the range of the PMOS inner contact
+    if fails:
+        with pytest.raises(drawn.DrawnError, match="23 sites is more than two over the least, 20"):
+            drawn.placement(twin, twin.layout)
+    else:
+        assert drawn.placement(twin, twin.layout).sites == 22
+
+
 def test_a_finger_left_out_fails(twin):
     twin.layout["pmos"] = twin.layout["pmos"][:-1]
     with pytest.raises(drawn.DrawnError, match="places no MPD"):

@@ -248,3 +248,14 @@ def test_latch_pair_as_sources_is_placed_apart(dcvsl):
     spacing = measured_spacing(placement, "x", "y")
     print(f"x and y as sources: {spacing} um apart")
     assert spacing >= cell.spacing_limit
+
+
+@pytest.mark.parametrize("high,xs", [(3.5, [0.765, 1.955, 2.975, 3.995, 5.185]),
+                                     (3.66, [0.765, 1.955, 3.145, 4.165, 5.355])])
+def test_spread_keeps_the_window_in_its_range(high, xs):
+    """Widening the two breaks left of the window (index 2, middle 3.315 um) moves it by 0.17 um each; a
+    widening that would take the middle past the range's top is left out."""
+    spread = place._spread([0.765, 1.785, 2.805, 3.825, 4.845], [False] * 4, 2, 20.0,
+                           keep=lambda middle: middle <= high + 1e-9)
+    print(spread)
+    assert spread == pytest.approx(xs)

@@ -140,7 +140,9 @@ def test_latch_without_an_enable_input_fails(root, tmp_path):
 
 
 @pytest.mark.parametrize("line,message", [('layout = "drawn"', "'layout' must be a table"),
-                                          ('liberty = "no"', "'liberty' must be true or false")])
+                                          ('liberty = "no"', "'liberty' must be true or false"),
+                                          ('wider = "its pins"', "only hc_slao22_1 may take two sites"),
+                                          ('wider = true', "'wider' must be the reason")])
 def test_a_garbled_layout_or_liberty_key_fails(root, tmp_path, line, message):
     text = line + "\n" + (root / "cells" / "hc_inv_1.toml").read_text()
     (tmp_path / "hc_inv_1.toml").write_text(text)
@@ -157,3 +159,11 @@ def test_a_cell_with_no_liberty_yet_gets_no_specify_block(dcvsl, tmp_path):
     print(text)
     assert "specify" not in text.replace("no specify block", "")
     assert "(no Liberty yet)" in text
+
+
+def test_a_wider_cell_has_its_width_in_the_pending_list(root, cells, dcvsl):
+    pending = (root / "signoff" / "pending").read_text().splitlines()
+    wider = sorted(name for name, cell in {**cells, **dcvsl}.items() if cell.wider)
+    print("cells two sites over the least:", wider or "none")
+    for name in wider:
+        assert any(line.startswith(f"scope:goal:width_{name} ") for line in pending), name

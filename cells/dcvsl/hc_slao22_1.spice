@@ -39,7 +39,7 @@ MPD4 e4 Q e2 nw sg13_lv_pmos w=0.6u l=0.13u ng=1 m=1
 MPD6 DONE QNB e4 nw sg13_lv_pmos w=0.6u l=0.13u ng=1 m=1
 MPQB QB Q VDD nw sg13_lv_pmos w=0.6u l=0.13u ng=1 m=1
 MPQNB QNB Q_N VDD nw sg13_lv_pmos w=0.6u l=0.13u ng=1 m=1
-* ring taps of a thirty-site cell
-R1 VSS sub! ptap1 A=9.852p P=65.68u
-R2 VDD nw ntap1 A=10.236p P=68.24u
+* ring taps of a 31-site cell
+R1 VSS sub! ptap1 A=10.14p P=67.6u
+R2 VDD nw ntap1 A=10.524p P=70.16u
 .ENDS hc_slao22_1

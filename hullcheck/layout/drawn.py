@@ -43,8 +43,9 @@ def placement(cell, table):
     fingers = {finger.name: finger for finger in fingers_of(cell)}
     contacted = contact_needed(cell, list(fingers.values()))
     least = least_sites(cell)
-    if cell.sites > least + 1:
-        raise DrawnError(f"{cell.name}: {cell.sites} sites is more than one over the least, {least}")
+    if cell.sites > least + cell.sites_over_least:
+        raise DrawnError(f"{cell.name}: {cell.sites} sites is more than "
+                         f"{('one', 'two')[cell.sites_over_least - 1]} over the least, {least}")
     result = Placement(cell.name, cell.sites, least)
     seen = set()
     last = round(cell.width - ROW.first_gate, 3)

@@ -439,8 +439,9 @@ def place(cell, excluded=()):
     least, least_conflicts = _least(cell)
     if cell.sites < least:
         raise PlacementError(f"{cell.name}: no placement in {cell.sites} sites; the least is {least}")
-    if cell.sites > least + 1:
-        raise PlacementError(f"{cell.name}: {cell.sites} sites is more than one over the least, {least}")
+    if cell.sites > least + cell.sites_over_least:
+        raise PlacementError(f"{cell.name}: {cell.sites} sites is more than "
+                             f"{('one', 'two')[cell.sites_over_least - 1]} over the least, {least}")
     rows = [[finger for finger in fingers if finger.type == kind] for kind in ("nmos", "pmos")]
     if cell.width > WIDEST_WITHOUT_INNER_CONTACTS or max(len(row) for row in rows) > LARGE_ROW:
         return _place_chains(cell, fingers, least, len(excluded))
@@ -595,13 +596,16 @@ def diffusions_of(kind, slots, contacted, shared):
 
 
 
-def _spread(xs, shared, window, last):
+def _spread(xs, shared, window, last, keep=lambda middle: True):
     """Widen breaks, left to right, to the window's pitch while the row still fits, so that each holds
-    a free Metal1 column between its contact columns."""
+    a free Metal1 column between its contact columns. A break left of the window is widened only where
+    keep() holds for the window's middle as it would then lie."""
     xs = list(xs)
     extra = round(WINDOW_PITCH - ROW.break_pitch, 3)
     for index, share in enumerate(shared):
         if share or index == window or xs[-1] + extra > last + 1e-9:
+            continue
+        if window is not None and index < window and not keep((xs[window] + xs[window + 1]) / 2 + extra):
             continue
         for later in range(index + 1, len(xs)):
             xs[later] = round(xs[later] + extra, 3)
@@ -782,14 +786,25 @@ def _place_chains(cell, fingers, least, attempt):
     arranged, _ = found
     contacted = contact_needed(cell, fingers)
     placement = Placement(cell.name, cell.sites, least)
-    for kind, (order, (xs, shared, window, _)) in arranged.items():
-        xs = _spread(xs, shared, window, cell.width - ROW.first_gate)
+    # spread the rows in the order that the search laid their windows, each window kept in its range and
+    # apart from the one before
+    spread = {}
+    for kind in sorted(arranged, reverse=True):
+        order, (xs, shared, window, _) = arranged[kind]
+        low, high = window_range(kind, cell.width)
+        others = list(placement.windows.values())
+
+        def keep(middle):
+            return low - 1e-9 <= middle <= high + 1e-9 and all(abs(middle - other) >= WINDOW_APART - 1e-9
+                                                               for other in others)
+        spread[kind] = _spread(xs, shared, window, cell.width - ROW.first_gate, keep)
+        if window is not None:
+            placement.windows[kind] = round((spread[kind][window] + spread[kind][window + 1]) / 2, 3)
+    for kind, (order, (_, shared, _, _)) in arranged.items():
         members = [finger for finger in fingers if finger.type == kind]
-        slots = [Slot(members[f], round(x, 3), bool(p)) for (f, p), x in zip(order, xs)]
+        slots = [Slot(members[f], round(x, 3), bool(p)) for (f, p), x in zip(order, spread[kind])]
         placement.rows[kind] = slots
         placement.diffusions += diffusions_of(kind, slots, contacted, shared)
-        if window is not None:
-            placement.windows[kind] = round((xs[window] + xs[window + 1]) / 2, 3)
     placement.report = {
         "cell": cell.name, "sites": cell.sites, "least_sites": least,
         "rows": {kind: [(slot.finger.name, slot.x, slot.flipped) for slot in slots]

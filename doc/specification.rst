@@ -286,7 +286,10 @@ each of them before the trails are counted. A cell wider than 6 um also
 needs a window in each row for an inner ring contact (below), which takes
 one break, or cuts the row where it has none. The cell is also at least as many sites as
 it has pins plus two, because a pin's Via1 landing cannot sit on an edge
-track. The cell's fixed width may be at most one site above the least. The
+track. The cell's fixed width may be at most one site above the least. Only
+``hc_slao22_1`` may take two, with the reason in its source (key ``wider``)
+and in ``signoff/pending``, because its 12 pins and keeper links are not
+counted by the diffusion bound (Layout of ``hc_slao22_1``). The
 solver then works in stages, each earlier result fixed. In a cell with sensitive pairs the
 specification's spacing is a hard constraint and the largest smallest
 spacing is the objective, measured between every source or drain region of
@@ -359,7 +362,7 @@ the cell (``hullcheck/layout/drawn.py``) when:
 
 - two neighbouring fingers lie under their pitch, a gate lies within 0.765 um
   of a side, a finger is missing, or the width is more than one site over the
-  least;
+  least (two for a cell with a ``wider`` reason);
 - an inner contact lies outside its row's range (LU.d) or the two lie under
   1.0 um apart;
 - a sensitive pair is closer than the specification's spacing, which is
@@ -644,6 +647,28 @@ abutment, lvs, pex, lef, original, logic and routed checks, and its
 extracted netlist meets the evaluate-twice limits (above). OpenROAD finds 3
 access points for REQ and each operand pin, 4 for Q and DONE and 5 for Q_N,
 the same in N and FS (``reports/cells.md`` at commit c5bdafc).
+
+Layout of ``hc_slao22_1``
+~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The latch takes 31 sites, two over its least width of 29, and it is the
+one cell of the library allowed that. A layout drawn in its source at 30
+sites placed all 39 fingers and wired the tree, the precharge devices, the
+keepers and REQ as in the twin, but its DONE gate was one Metal2 track
+short:
+
+- The nine input pins stand on neighbouring tracks, so every tree gate must
+  lie within 0.075 um of its pin's track, or a neighbouring pin comes within
+  M1.b of its gate contact. Only one of n1 and n2 can therefore rise through
+  the pin band, and the tree cannot be widened.
+- With DONE as one Metal1 column at the right end, seven nets (n2, Q_N
+  twice, QB, Q, n1 and y) must pass that column, against six free Metal2
+  heights beside the DONE pin's access window.
+- A DONE pin over the NMOS row would free those heights, but it needs the
+  NMOS row to reach the DONE stack 0.155 um sooner than it can at 30 sites.
+- A mirrored DONE stack leaves the PMOS row one finger short.
+
+The 31st site gives each row 0.48 um more.
 
 Corners
 -------

@@ -178,6 +178,30 @@ def test_metal2_at_and_just_inside_m2_b(twin, x, fails):
         assert errors == []
 
 
+@pytest.mark.parametrize("y,fails", [(0.77, False), (0.775, True)])
+def test_a_metal2_notch_at_and_just_inside_m2_b(twin, y, fails):
+    """A second Metal2 lane of f under its lane at 1.18 um, joined at the left end: 0.21 um between the two
+    passes, 0.205 um is a notch."""
+    twin.layout["wire"].append({"net": "f", "layer": "Metal2", "points": [[1.02, 1.18], [1.02, y], [3.3, y]]})
+    errors = build(twin)
+    print(errors)
+    assert any("Metal2 of f has a notch or gap under 0.21 um" in error for error in errors) == fails
+    if not fails:
+        assert errors == []
+
+
+@pytest.mark.parametrize("y,fails", [(0.455, False), (0.45, True)])
+def test_metal2_at_and_just_inside_the_rail_keepout(twin, y, fails):
+    """o's Metal2 under the NMOS row, lowered until its edge lies 0.355 um from the VSS rail's centre
+    (a power-grid Via1 pad of 0.145 um and M2.b) passes; 0.005 um lower fails."""
+    wire(twin, "o", [8.42, 1.16])["points"] = [[8.42, 1.16], [8.42, y], [9.185, y], [9.185, 1.65]]
+    errors = build(twin)
+    print(errors)
+    assert any("Metal2 of o lies within 0.355 um of a rail's centre" in error for error in errors) == fails
+    if not fails:
+        assert errors == []
+
+
 def test_a_net_in_two_pieces_fails(twin):
     twin.layout["wire"].remove(wire(twin, "n1", [4.50, 2.6]))
     errors = build(twin)
@@ -229,15 +253,13 @@ def test_metal2_at_and_just_inside_a_pins_access(twin, top, fails):
         assert errors == []
 
 
-@pytest.mark.parametrize("bottom,fails", [(5.08, False), (5.075, True)])
+@pytest.mark.parametrize("bottom,fails", [(2.56, False), (2.555, True)])
 def test_metal2_at_and_just_inside_a_pins_access_from_above(twin, bottom, fails):
-    """A VDD Metal2 lane along the top of the cell drops towards pin Q's landing points: 0.21 um over
-    the top of the 0.72 um Metal2 that reaches them passes, 0.205 um fails."""
-    twin.layout["wire"].append({"net": "VDD", "layer": "Metal2",
-                                "points": [[6.805, 5.30], [7.92, 5.30], [7.92, bottom]]})
-    twin.layout["via"].append({"net": "VDD", "at": [6.805, 5.30], "pad": "v", "metal2": "h"})
+    """A stub of REQ's Metal2 lane drops from 2.65 um towards pin B1's landing points on its track: 0.21 um
+    over the top of the 0.72 um Metal2 that reaches them passes, 0.205 um fails."""
+    twin.layout["wire"].append({"net": "REQ", "layer": "Metal2", "points": [[1.68, 2.65], [1.68, bottom]]})
     errors = build(twin)
     print(errors)
-    assert any("Metal2 of VDD lies within M2.b of pin Q's access" in error for error in errors) == fails
+    assert any("Metal2 of REQ lies within M2.b of pin B1's access" in error for error in errors) == fails
     if not fails:
         assert errors == []

@@ -410,9 +410,9 @@ The DCVSL AO22 pair
 
 *Partly built.* ``hc_dcao22_1`` is in the library with a drawn layout,
 without Liberty until the pair is characterised with its latch and operand
-constraints. ``hc_slao22_1`` has its schematic, placement and
-evaluate-twice testbench in ``cells/dcvsl/``, outside the library, and no
-layout yet. Both cells compute F = A1 A2 + B1 B2 in dual rail, after the
+constraints. ``hc_slao22_1`` has its schematic, evaluate-twice testbench
+and a drawn layout that the generator still refuses in ``cells/dcvsl/``,
+outside the library. Both cells compute F = A1 A2 + B1 B2 in dual rail, after the
 static-latched DCVSL gate of A Static Latched DCVSL Circuit for Asynchronous
 Pipeline Schemes (section III.2), resized for 1.2 V ``sg13_lv`` devices.
 ``hc_slao22_1`` is the static-latched cell and ``hc_dcao22_1`` its plain DCVSL
@@ -673,7 +673,19 @@ short:
   NMOS row to reach the DONE stack 0.155 um sooner than it can at 30 sites.
 - A mirrored DONE stack leaves the PMOS row one finger short.
 
-The 31st site gives each row 0.48 um more.
+The 31st site gives each row 0.48 um more. The table drawn at 31 sites keeps
+the tree, the precharge devices and the keepers of the twin at the left, puts
+the latch and the four inverters in the middle (NMOS MNX MNQN MNQNB MNY MNQ
+under MPT2 MPX MPY MPQN MPQNB MPQ) and the DONE gate at the right, split at
+DONE in both rows, so that each of its gate pairs is one straight strap and
+DONE is one Metal1 column in the break. n2 reaches the DONE gate on a Metal2
+lane near the top of the cell and n1 on one near the bottom, both kept
+0.355 um from the rails' centres. The generator refuses the table for one
+rule alone (``tests/test_drawn.py``): n1's lane at 0.455 um comes within
+M2.b of QNB's lane at 0.80 um between x = 7.475 and 9.735 um. Under the
+Via1 of Q's NMOS drain only that one Metal2 track is free, and both QNB's
+and Q's drains are closed in by y's wires, so the latch must be routed again
+before the cell joins the library.
 
 Corners
 -------

@@ -263,3 +263,11 @@ def test_metal2_at_and_just_inside_a_pins_access_from_above(twin, bottom, fails)
     assert any("Metal2 of REQ lies within M2.b of pin B1's access" in error for error in errors) == fails
     if not fails:
         assert errors == []
+
+
+def test_the_latch_as_drawn_is_refused_for_one_metal2_spacing_alone(dcvsl):
+    """hc_slao22_1 stays outside the library while its drawing breaks this one rule; every other check
+    of drawn layouts passes on it."""
+    errors = build(copy.deepcopy(dcvsl["hc_slao22_1"]))
+    print(errors)
+    assert errors == ["Metal2 of QNB and n1 closer than 0.21 um near (7.178, 0.555)"]

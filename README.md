@@ -39,7 +39,7 @@ The areas are the LEF sizes that `python -m hullcheck report` writes into `repor
 
 A placement solver (OR-Tools CP-SAT) orders and flips the fingers of each row, sharing diffusion where it can, and a grid router joins the nets in Metal1. Rows of more than eight fingers are ordered by a seeded annealing search instead, and a cell wider than 6 um gets an inner ring contact strapped to its rail in each row. A cell source may instead give its placement and every wire in a `[layout]` table, which the generator draws and checks (specification, section Drawn layouts).
 
-The DCVSL twin `hc_dcao22_1` is in the library with a layout drawn in its source. Its Metal2 crosses the Metal2 tracks of its pins, but keeps clear of each pin's access window (specification, section Pin access). It has no Liberty until the DCVSL pair is characterised, so the characteriser and the kit comparison leave it out and OpenSTA times the block around it. The static-latched `hc_slao22_1` has its sources in `cells/dcvsl/`, outside the library, and no layout yet. You can run the evaluate-twice testbench of either cell on a schematic or netlist by hand:
+The DCVSL twin `hc_dcao22_1` is in the library with a layout drawn in its source. Its Metal2 crosses the Metal2 tracks of its pins, but keeps clear of each pin's access window (specification, section Pin access). It has no Liberty until the DCVSL pair is characterised, so the characteriser and the kit comparison leave it out and OpenSTA times the block around it. The static-latched `hc_slao22_1` has its sources in `cells/dcvsl/`, outside the library, with a layout drawn at 31 sites that the generator still refuses for one Metal2 spacing (specification, section Layout of hc_slao22_1). You can run the evaluate-twice testbench of either cell on a schematic or netlist by hand:
 
 ```
 .venv/bin/python -m hullcheck.twice --netlist cells/dcvsl/hc_slao22_1.spice --corner tt

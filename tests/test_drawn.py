@@ -12,8 +12,8 @@ def twin(cells):
     return copy.deepcopy(cells["hc_dcao22_1"])
 
 
-def build(cell):
-    """Placement, terminals, routes and the checks' findings of a drawn cell."""
+def drawn_routes(cell):
+    """Terminals and routes of a drawn cell, from its placement."""
     layout = draw.new_layout()
     top = layout.create_cell(cell.name)
     canvas = draw.Canvas(layout, top)
@@ -21,8 +21,21 @@ def build(cell):
     draw.draw_template(canvas, cell)
     placement = drawn.placement(cell, cell.layout)
     terminals = draw.draw_devices(canvas, cell, placement)
-    routes = drawn.routes(cell, cell.layout, terminals)
+    return terminals, drawn.routes(cell, cell.layout, terminals)
+
+
+def build(cell):
+    """The checks' findings of a drawn cell."""
+    terminals, routes = drawn_routes(cell)
     return drawn.check(cell, terminals, routes)
+
+
+def judged(errors, message, fails):
+    """A limit case: the message is found exactly when the case fails, and a passing case finds nothing."""
+    print(errors)
+    assert any(message in error for error in errors) == fails
+    if not fails:
+        assert errors == []
 
 
 def wire(cell, net, first):
@@ -171,11 +184,7 @@ def test_metal2_at_and_just_inside_m2_b(twin, x, fails):
     closer fails."""
     wire(twin, "n2", [4.91, 4.62])["points"] = [[x, 4.62], [x, 3.17]]
     via(twin, "n2", [4.91, 3.17])["at"] = [x, 3.17]
-    errors = build(twin)
-    print(errors)
-    assert any("Metal2 of n1 and n2 closer than 0.21" in error for error in errors) == fails
-    if not fails:
-        assert errors == []
+    judged(build(twin), "Metal2 of n1 and n2 closer than 0.21", fails)
 
 
 @pytest.mark.parametrize("y,fails", [(0.77, False), (0.775, True)])
@@ -183,11 +192,7 @@ def test_a_metal2_notch_at_and_just_inside_m2_b(twin, y, fails):
     """A second Metal2 lane of f under its lane at 1.18 um, joined at the left end: 0.21 um between the two
     passes, 0.205 um is a notch."""
     twin.layout["wire"].append({"net": "f", "layer": "Metal2", "points": [[1.02, 1.18], [1.02, y], [3.3, y]]})
-    errors = build(twin)
-    print(errors)
-    assert any("Metal2 of f has a notch or gap under 0.21 um" in error for error in errors) == fails
-    if not fails:
-        assert errors == []
+    judged(build(twin), "Metal2 of f has a notch or gap under 0.21 um", fails)
 
 
 @pytest.mark.parametrize("y,fails", [(0.455, False), (0.45, True)])
@@ -195,11 +200,7 @@ def test_metal2_at_and_just_inside_the_rail_keepout(twin, y, fails):
     """o's Metal2 under the NMOS row, lowered until its edge lies 0.355 um from the VSS rail's centre
     (a power-grid Via1 pad of 0.145 um and M2.b) passes; 0.005 um lower fails."""
     wire(twin, "o", [8.42, 1.16])["points"] = [[8.42, 1.16], [8.42, y], [9.185, y], [9.185, 1.65]]
-    errors = build(twin)
-    print(errors)
-    assert any("Metal2 of o lies within 0.355 um of a rail's centre" in error for error in errors) == fails
-    if not fails:
-        assert errors == []
+    judged(build(twin), "Metal2 of o lies within 0.355 um of a rail's centre", fails)
 
 
 def test_a_net_in_two_pieces_fails(twin):
@@ -227,12 +228,7 @@ def test_metal1_under_its_least_area_fails(twin):
 def test_metal2_crossing_pin_tracks_outside_their_access_passes(cells):
     """The library's twin as drawn: f's lane under the operand pins crosses their tracks below the access."""
     cell = copy.deepcopy(cells["hc_dcao22_1"])
-    layout = draw.new_layout()
-    canvas = draw.Canvas(layout, layout.create_cell(cell.name))
-    canvas.width = cell.width
-    draw.draw_template(canvas, cell)
-    terminals = draw.draw_devices(canvas, cell, drawn.placement(cell, cell.layout))
-    routes = drawn.routes(cell, cell.layout, terminals)
+    terminals, routes = drawn_routes(cell)
     crossed = sorted(pin for pin, box in routes.pins.items() for net, boxes in routes.metal2.items()
                      if net != pin for left, bottom, right, top in boxes
                      if left < (box[0] + box[2]) // 2 < right)
@@ -246,11 +242,7 @@ def test_metal2_at_and_just_inside_a_pins_access(twin, top, fails):
     """o's Metal2 rises towards pin Q's landing points over the PMOS row: 0.21 um under the 0.72 um
     Metal2 that reaches them passes, 0.205 um fails."""
     wire(twin, "o", [7.91, 3.66])["points"] = [[7.91, top], [7.91, 2.94], [9.185, 2.94]]
-    errors = build(twin)
-    print(errors)
-    assert any("Metal2 of o lies within M2.b of pin Q's access" in error for error in errors) == fails
-    if not fails:
-        assert errors == []
+    judged(build(twin), "Metal2 of o lies within M2.b of pin Q's access", fails)
 
 
 @pytest.mark.parametrize("bottom,fails", [(2.56, False), (2.555, True)])
@@ -258,11 +250,7 @@ def test_metal2_at_and_just_inside_a_pins_access_from_above(twin, bottom, fails)
     """A stub of REQ's Metal2 lane drops from 2.65 um towards pin B1's landing points on its track: 0.21 um
     over the top of the 0.72 um Metal2 that reaches them passes, 0.205 um fails."""
     twin.layout["wire"].append({"net": "REQ", "layer": "Metal2", "points": [[1.68, 2.65], [1.68, bottom]]})
-    errors = build(twin)
-    print(errors)
-    assert any("Metal2 of REQ lies within M2.b of pin B1's access" in error for error in errors) == fails
-    if not fails:
-        assert errors == []
+    judged(build(twin), "Metal2 of REQ lies within M2.b of pin B1's access", fails)
 
 
 def test_the_latch_as_drawn_is_refused_for_one_metal2_spacing_alone(dcvsl):

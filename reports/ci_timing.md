@@ -22,7 +22,7 @@ The characteriser ran 980 transients, 490 at each corner, and left out `hc_dcao2
 
 ## pytest
 
-pytest runs its tests across the cores with pytest-xdist (`-n` set to the core count, idle workers taking queued tests), and the tests marked `long` start first. pytest's own count was 84.3 s on eight cores and 282.4 s on two, against a goal of 90 s on eight cores. Two other clean-clone runs on eight cores that day shared the machine with layout work on up to four cores and took 81.5 s (322a640) and 106.2 s (88c8423), so the goal is not counted as met from run to run (`signoff/pending`, row `scope:goal:pytest_time`).
+pytest runs its tests across the cores with pytest-xdist (`-n` set to the core count, idle workers taking queued tests), and the tests marked `long` start first. pytest's own count was 84.3 s on eight cores and 282.4 s on two, against a goal of 90 s on eight cores. A later clean-clone run on eight cores, of aa746d7, which differs from d2c1b21 in this report, the pending list and one test helper, also had the machine to itself and took 96.4 s for pytest and 566 s for the whole of `.ci/run`. Two more runs on eight cores, which shared the machine with layout work on up to four cores, took 81.5 s (322a640) and 106.2 s (88c8423). The goal is therefore not counted as met from run to run (`signoff/pending`, row `scope:goal:pytest_time`).
 
 The longest tests of the eight-core run are the placements of the two DCVSL cells by the annealing search (19 to 35 s each) and the evaluate-twice runs on the schematic of `hc_slao22_1` (eight transients of 17 to 23 s), which stay in pytest until that cell joins the library and signoff's bench runs them on its extracted netlist. pytest runs no bench on the schematic of `hc_dcao22_1`, because signoff runs it on that cell's extracted netlist.
 

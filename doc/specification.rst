@@ -370,16 +370,16 @@ the cell (``hullcheck/layout/drawn.py``) when:
 - a diffusion has no Metal1 over any of its contact places, a net is in more
   than one piece through its Via1, two nets' Metal1 come closer than M1.b
   (M1.e beside Metal1 wider than 0.3 um) or their Metal2 closer than M2.b,
-  a net's own Metal2 has a notch or gap under M2.b, or a Metal1 or Metal2
-  piece is under its least area (M1.d, M2.d);
-- cell Metal2 comes within M2.b of a pin's access window (below);
-- cell Metal2 comes within 0.355 um of a rail's centre. The block's power
-  grid puts a Via1 and a Via2 on the rails wherever a Metal4 strap crosses a
-  row, and their Metal2 pad reaches 0.145 um from the rail's centre, so M2.b
-  from it leaves cell Metal2 the band from 0.355 um to 5.105 um.
+  or a Metal1 or Metal2 piece is under its least area (M1.d, M2.d);
+- cell Metal2 comes within M2.b of a pin's access window (below).
 
-The row rules of every generated cell then run as well. ``tests/test_drawn.py``
-moves each limit by 0.005 um.
+The row rules of every generated cell then run as well. Two of them bear on
+Metal2: no Metal2 space or notch under M2.b, a net's own included, and no
+Metal2 within 0.355 um of a rail's centre. The block's power grid puts a
+Via1 and a Via2 on the rails wherever a Metal4 strap crosses a row, and
+their Metal2 pad reaches 0.145 um from the rail's centre, so M2.b from it
+leaves cell Metal2 the band from 0.355 um to 5.105 um.
+``tests/test_drawn.py`` moves each limit by 0.005 um.
 
 Pin access
 ~~~~~~~~~~

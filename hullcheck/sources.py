@@ -145,6 +145,7 @@ def load(path):
         raise SourceError(f"{path}: 'wider' must be the reason, as a string")
     if cell.wider and name not in WIDER:
         raise SourceError(f"{path}: only {', '.join(sorted(WIDER))} may take two sites over the least width")
+
     for port in ("VDD", "VSS"):
         if port not in cell.ports:
             raise SourceError(f"{path}: port {port} missing")

@@ -4,7 +4,7 @@ import copy
 import pytest
 
 from hullcheck import sources
-from hullcheck.layout import draw, drawn
+from hullcheck.layout import draw, drawn, rules
 
 
 @pytest.fixture
@@ -13,7 +13,7 @@ def twin(cells):
 
 
 def drawn_routes(cell):
-    """Terminals and routes of a drawn cell, from its placement."""
+    """Canvas, terminals and routes of a drawn cell, from its placement."""
     layout = draw.new_layout()
     top = layout.create_cell(cell.name)
     canvas = draw.Canvas(layout, top)
@@ -21,12 +21,12 @@ def drawn_routes(cell):
     draw.draw_template(canvas, cell)
     placement = drawn.placement(cell, cell.layout)
     terminals = draw.draw_devices(canvas, cell, placement)
-    return terminals, drawn.routes(cell, cell.layout, terminals)
+    return canvas, terminals, drawn.routes(cell, cell.layout, terminals)
 
 
 def build(cell):
     """The checks' findings of a drawn cell."""
-    terminals, routes = drawn_routes(cell)
+    _, terminals, routes = drawn_routes(cell)
     return drawn.check(cell, terminals, routes)
 
 
@@ -187,12 +187,21 @@ def test_metal2_at_and_just_inside_m2_b(twin, x, fails):
     judged(build(twin), "Metal2 of n1 and n2 closer than 0.21", fails)
 
 
+def generated(cell):
+    """The row rules' findings on the whole generated cell, or none."""
+    try:
+        draw.generate(cell)
+    except draw.DrawError as error:
+        return str(error).split("; ")
+    return []
+
+
 @pytest.mark.parametrize("y,fails", [(0.77, False), (0.775, True)])
 def test_a_metal2_notch_at_and_just_inside_m2_b(twin, y, fails):
     """A second Metal2 lane of f under its lane at 1.18 um, joined at the left end: 0.21 um between the two
     passes, 0.205 um is a notch."""
     twin.layout["wire"].append({"net": "f", "layer": "Metal2", "points": [[1.02, 1.18], [1.02, y], [3.3, y]]})
-    judged(build(twin), "Metal2 of f has a notch or gap under 0.21 um", fails)
+    judged(generated(twin), "Metal2 space or notch under M2.b", fails)
 
 
 @pytest.mark.parametrize("y,fails", [(0.455, False), (0.45, True)])
@@ -200,7 +209,7 @@ def test_metal2_at_and_just_inside_the_rail_keepout(twin, y, fails):
     """o's Metal2 under the NMOS row, lowered until its edge lies 0.355 um from the VSS rail's centre
     (a power-grid Via1 pad of 0.145 um and M2.b) passes; 0.005 um lower fails."""
     wire(twin, "o", [8.42, 1.16])["points"] = [[8.42, 1.16], [8.42, y], [9.185, y], [9.185, 1.65]]
-    judged(build(twin), "Metal2 of o lies within 0.355 um of a rail's centre", fails)
+    judged(generated(twin), "lies within 0.355 um of a rail's centre", fails)
 
 
 def test_a_net_in_two_pieces_fails(twin):
@@ -228,7 +237,7 @@ def test_metal1_under_its_least_area_fails(twin):
 def test_metal2_crossing_pin_tracks_outside_their_access_passes(cells):
     """The library's twin as drawn: f's lane under the operand pins crosses their tracks below the access."""
     cell = copy.deepcopy(cells["hc_dcao22_1"])
-    terminals, routes = drawn_routes(cell)
+    _, terminals, routes = drawn_routes(cell)
     crossed = sorted(pin for pin, box in routes.pins.items() for net, boxes in routes.metal2.items()
                      if net != pin for left, bottom, right, top in boxes
                      if left < (box[0] + box[2]) // 2 < right)
@@ -255,7 +264,16 @@ def test_metal2_at_and_just_inside_a_pins_access_from_above(twin, bottom, fails)
 
 def test_the_latch_as_drawn_is_refused_for_one_metal2_spacing_alone(dcvsl):
     """hc_slao22_1 stays outside the library while its drawing breaks this one rule; every other check
-    of drawn layouts passes on it."""
-    errors = build(copy.deepcopy(dcvsl["hc_slao22_1"]))
+    of drawn layouts, and the row rules on its Metal2, pass on it."""
+    cell = copy.deepcopy(dcvsl["hc_slao22_1"])
+    errors = build(cell)
     print(errors)
     assert errors == ["Metal2 of QNB and n1 closer than 0.21 um near (7.178, 0.555)"]
+
+    # the row rules on the drawn Metal2: the same spacing, and nothing near the rails
+    canvas, _, routes = drawn_routes(cell)
+    draw.draw_metal(canvas, routes)
+    layout, top = canvas.layout, canvas.cell
+    found = rules.metal2_space(layout, top) + rules.rail_metal2(layout, top, cell.width)
+    print(found)
+    assert found and all(error.startswith("Metal2 space or notch under M2.b near (7.") for error in found)

@@ -143,7 +143,7 @@ def test_latch_without_an_enable_input_fails(root, tmp_path):
                                           ('liberty = "no"', "'liberty' must be true or false"),
                                           ('wider = "its pins"', "only hc_slao22_1 may take two sites"),
                                           ('wider = true', "'wider' must be the reason")])
-def test_a_garbled_layout_or_liberty_key_fails(root, tmp_path, line, message):
+def test_a_garbled_layout_liberty_or_wider_key_fails(root, tmp_path, line, message):
     text = line + "\n" + (root / "cells" / "hc_inv_1.toml").read_text()
     (tmp_path / "hc_inv_1.toml").write_text(text)
     (tmp_path / "hc_inv_1.spice").write_text((root / "cells" / "hc_inv_1.spice").read_text())

@@ -4,15 +4,14 @@
 # gives each finger's gate centre and orientation, the inner ring contact of each row, every wire and
 # Via1 and each pin's place; the generator draws them with the same primitives and checks them here:
 # pitches and the width, the windows' reach (LU.d), the sensitive spacing, each net's connection,
-# spacing between nets on Metal1 and Metal2 and within a net on Metal2, least areas and the Metal2 that
-# a pin's access needs.
+# spacing between nets on Metal1 and Metal2, least areas and the Metal2 that a pin's access needs.
 
 import klayout.db as db
 
 from ..row import ROW, RULES
 from . import route
 from .place import (Placement, Slot, WINDOW_APART, _drawn_spacing, _sensitive_pairs, contact_needed,
-                    diffusions_of, fingers_of, least_sites, window_range)
+                    diffusions_of, fingers_of, least_sites, width_error, window_range)
 
 NM = 1000
 M1_WIRE = round(RULES["M1.a"] * NM)
@@ -28,7 +27,6 @@ LONG = VIA + 2 * round(RULES["V1.c1"] * NM)       # a Via1 pad along its end cap
 SHORT = VIA + 2 * round(RULES["V1.c"] * NM)       # and across them
 M2_SHORT = VIA + 2 * 5                            # Metal2 across a Via1 (M2.c, 0.005 um)
 PIN_REACH = -(-M2_AREA // M2_WIRE) // 2           # a block's Metal2 on a landing point, to M2.d along its track
-RAIL_KEEP = LONG // 2 + M2_SPACE                  # from a rail's centre, clear of a power-grid Via1 on it
 ROWS = ("nmos", "pmos")
 
 
@@ -45,9 +43,8 @@ def placement(cell, table):
     fingers = {finger.name: finger for finger in fingers_of(cell)}
     contacted = contact_needed(cell, list(fingers.values()))
     least = least_sites(cell)
-    if cell.sites > least + cell.sites_over_least:
-        raise DrawnError(f"{cell.name}: {cell.sites} sites is more than "
-                         f"{('one', 'two')[cell.sites_over_least - 1]} over the least, {least}")
+    if width_error(cell, least):
+        raise DrawnError(width_error(cell, least))
     result = Placement(cell.name, cell.sites, least)
     seen = set()
     last = round(cell.width - ROW.first_gate, 3)
@@ -251,24 +248,6 @@ def check(cell, terminals, result):
                 where = (touching.bbox() if not touching.is_empty() else found.bbox())
                 errors.append(f"Metal2 of {first} and {second} closer than {M2_SPACE / NM} um near "
                               f"({where.left / NM}, {where.bottom / NM})")
-
-    # a net's own Metal2: a notch or a gap under M2.b is a DRC error too
-    for net, region in sorted(metal2.items()):
-        found = region.space_check(M2_SPACE)
-        if not found.is_empty():
-            where = found.bbox()
-            errors.append(f"Metal2 of {net} has a notch or gap under {M2_SPACE / NM} um near "
-                          f"({where.left / NM}, {where.bottom / NM})")
-
-    # the block's power grid may put a Via1 and Via2 on either rail anywhere along the row
-    height = round(ROW.height * NM)
-    inside = _region([(0, RAIL_KEEP, round(cell.width * NM), height - RAIL_KEEP)])
-    for net, region in sorted(metal2.items()):
-        outside = region - inside
-        if not outside.is_empty():
-            where = outside.bbox()
-            errors.append(f"Metal2 of {net} lies within {RAIL_KEEP / NM} um of a rail's centre near "
-                          f"({where.left / NM}, {where.bottom / NM}), where the power grid's vias land")
 
     # least areas and widths
     for layer, regions, area, width in (("Metal1", metal1, M1_AREA, M1_WIRE), ("Metal2", metal2, M2_AREA, M2_WIRE)):

@@ -430,6 +430,14 @@ def _least(cell):
     return least, 0
 
 
+def width_error(cell, least):
+    """Why the cell's width breaks the width rule, or None."""
+    if cell.sites > least + cell.sites_over_least:
+        return (f"{cell.name}: {cell.sites} sites is more than {('one', 'two')[cell.sites_over_least - 1]} over "
+                f"the least, {least}")
+    return None
+
+
 def place(cell, excluded=()):
     """Place every finger at the cell's fixed width; return the placement with the solver's report.
 
@@ -439,9 +447,8 @@ def place(cell, excluded=()):
     least, least_conflicts = _least(cell)
     if cell.sites < least:
         raise PlacementError(f"{cell.name}: no placement in {cell.sites} sites; the least is {least}")
-    if cell.sites > least + cell.sites_over_least:
-        raise PlacementError(f"{cell.name}: {cell.sites} sites is more than "
-                             f"{('one', 'two')[cell.sites_over_least - 1]} over the least, {least}")
+    if width_error(cell, least):
+        raise PlacementError(width_error(cell, least))
     rows = [[finger for finger in fingers if finger.type == kind] for kind in ("nmos", "pmos")]
     if cell.width > WIDEST_WITHOUT_INNER_CONTACTS or max(len(row) for row in rows) > LARGE_ROW:
         return _place_chains(cell, fingers, least, len(excluded))

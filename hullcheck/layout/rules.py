@@ -43,6 +43,24 @@ def ring_notches(layout, cell):
             for pair in found.each()]
 
 
+def metal2_space(layout, cell):
+    """Metal2 spaces and notches under M2.b, a net's own included."""
+    found = _region(layout, cell, "Metal2").space_check(_um(RULES["M2.b"]))
+    return [f"Metal2 space or notch under M2.b near ({pair.first.p1.x * DBU:.3f}, {pair.first.p1.y * DBU:.3f})"
+            for pair in found.each()]
+
+
+def rail_metal2(layout, cell, width):
+    """Metal2 within reach of the power grid's vias, which a block may put on either rail anywhere along
+    the row: their Metal2 pad reaches half a Via1 with its end caps from the rail's centre, and M2.b more
+    must stay clear."""
+    keep = _um(LANDING / 2 + RULES["M2.b"])
+    band = db.Region(db.Box(_um(-1), keep, _um(width + 1), _um(ROW.height) - keep))
+    outside = _region(layout, cell, "Metal2") - band
+    return [f"Metal2 at ({box.left * DBU:.3f}, {box.bottom * DBU:.3f}) lies within {keep * DBU:.3f} um of a "
+            "rail's centre, where the power grid's vias land" for box in (polygon.bbox() for polygon in outside.each())]
+
+
 def latch_up(layout, cell):
     """Ring Activ farther than LU.d from every contact, measured along the Activ as the kit's maximal
     deck does, by growing each contact inside the Activ in steps of Act.b."""
@@ -108,5 +126,6 @@ def pin_landings(layout, cell, sites, signals):
 
 def check(layout, cell, source):
     """All self-checks of one generated cell; an empty list when clean."""
-    return (side_metal(layout, cell, source.width) + ring_notches(layout, cell) + latch_up(layout, cell)
+    return (side_metal(layout, cell, source.width) + ring_notches(layout, cell) + metal2_space(layout, cell)
+            + rail_metal2(layout, cell, source.width) + latch_up(layout, cell)
             + pin_landings(layout, cell, source.sites, source.inputs + source.outputs))

@@ -739,6 +739,15 @@ come with the DCVSL cells.
 The Verilog ``specify`` delays are the rise and fall entries of the default
 tables of the tt Liberty at a slew of 0.0966 ns and a load of 0.0234 pF.
 
+signoff's arcs check simulates each table again at one grid point and at
+sharp bends. The bench ``fine_step`` adds an entry at a slow input and the
+lightest load, where the output edge is short against the input ramp:
+``hc_inv_1`` A to Y ``fall_transition`` at 1.263 ns and 0.001 pF. It simulates
+that entry again
+at each corner with a fixed step of 1 ps
+(``python -m hullcheck.finestep``), and the table must lie within 5 % or
+2 ps of the result, which the bench prints as its error over that bound.
+
 ``python -m hullcheck compare`` writes ``reports/kit_comparison.md``: each
 logic cell beside its nearest kit gate at each corner, from the project's
 Liberty and the kit's, at the same point. Each kit gate's layout, extracted

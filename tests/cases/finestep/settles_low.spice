@@ -1,0 +1,4 @@
+* Inverter whose output falls and stops at 0.11 V, below 10 % of a 1.2 V supply
+.subckt hc_inv_1 A Y VDD VSS
+B1 Y VSS V = max(0.11, min(v(VDD, VSS), 1.5 * v(VDD, VSS) - 2 * v(A, VSS)))
+.ends hc_inv_1

@@ -83,6 +83,7 @@ The limits are in `decks/limits.toml`. `make decks` checks the library, and `mak
 | `python -m hullcheck.access` | holds every pin of every cell to two access points in the reports of `flow/pin_access.tcl` |
 | `python -m hullcheck characterize` | writes the Liberty of each corner into `build/lib` from the extracted netlists |
 | `python -m hullcheck compare` | writes `reports/kit_comparison.md` from the Liberty and the kit's |
+| `python -m hullcheck.finestep` | simulates one transition entry of a one-input cell's Liberty again at a fixed step of 1 ps and prints its error over the bound of 5 % or 2 ps |
 | `python -m hullcheck check` | runs the three decks (above) |
 | `python -m hullcheck kit-scan` | runs the decks over the kit's library and compares the findings with the expected list |
 | `python -m hullcheck.upset` | the critical-charge study of one corner, or with `--report` its report from the JSON of each corner |

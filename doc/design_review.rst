@@ -296,6 +296,12 @@ a free column at the end of the row.
        cell that its patch touches.
      - ``tests/test_layout.py`` (a one-cell rebuild keeps the library whole)
        and the faults' time in signoff's report.
+   * - G6
+     - ``hc_inv_1`` fall_transition at 1.263 ns and 0.001 pF read 149.6 ps,
+       not 142.3 ps, because the input ramp set a 50 ps step.
+     - Wrong result
+     - The step follows the shorter of ramp and output edge.
+     - Bench ``fine_step``.
 
 Probe of the built decks
 ------------------------

@@ -723,16 +723,22 @@ for transition) and the 7 x 7 index grids are those of the sg13g2_stdcell
 Liberty of the same corner, and the input is a straight ramp whose 20 to
 80 % time is the index. Each transient drives one input up and then down
 with the other inputs held in one side state, and measures both output
-edges, the supply charge of each and the input's charge. An arc whose delay
+edges, the supply charge of each and the input's charge. The largest time
+step of a transient is a fortieth of the shorter of the input ramp and a
+rough output edge of 15 ns/pF times the load, and lies between 2 and 50 ps.
+The ramp comes from a behavioural source, which sets no breakpoints, because
+at such steps ngspice 45 stops with "Timestep too small" at the breakpoints
+of a PWL source. An arc whose delay
 depends on its side inputs gets one ``when`` table for each side state, and
 its default table takes, at each grid point and edge, the state with the
 longest delay. Internal energy is the supply energy less leakage and, for a
 rising output, the load's C VDD^2. Pin capacitance is the input's charge
 over the swing at a slew of 0.0966 ns and a load of 0.0234 pF. Leakage is
 taken in every input state, and the cell's figure is their mean. Every
-measurement must parse and every output must settle within 10 % of its rail
-before the next edge and by the end, or the characteriser stops with exit 2
-and names the cell. Each arc runs in a deck of its own, one ngspice thread
+measurement must parse, every output must settle within 10 % of its rail
+before the next edge and by the end, and each output transition must span at
+least four largest steps, or the characteriser stops with exit 2 and names
+the cell. Each arc runs in a deck of its own, one ngspice thread
 each, decks side by side up to the core count. Constraints (a 4 x 4 grid)
 come with the DCVSL cells.
 
@@ -743,8 +749,7 @@ signoff's arcs check simulates each table again at one grid point and at
 sharp bends. The bench ``fine_step`` adds an entry at a slow input and the
 lightest load, where the output edge is short against the input ramp:
 ``hc_inv_1`` A to Y ``fall_transition`` at 1.263 ns and 0.001 pF. It simulates
-that entry again
-at each corner with a fixed step of 1 ps
+that entry again at each corner with a fixed step of 1 ps and a PWL ramp
 (``python -m hullcheck.finestep``), and the table must lie within 5 % or
 2 ps of the result, which the bench prints as its error over that bound.
 

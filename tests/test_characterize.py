@@ -49,7 +49,7 @@ GOOD = {"d1": "1e-10", "d2": "1e-10", "s1": "5e-11", "s2": "5e-11", "e1": "1e-16
 
 
 def test_failed_measure_stops_the_cell():
-    points = [bench.Point(0, 0, 0, 0, 0.1, 5, 10)]
+    points = [bench.Point(0, 0, 0, 0, 0.1, 5, 10, 0.002)]
     values = dict(GOOD)
     del values["d2"]
     text = "@point 0\n" + point_text(values) + "\nError: measure d2 failed\n@leak 0\ni(vdd) = -1e-11\n"
@@ -58,7 +58,7 @@ def test_failed_measure_stops_the_cell():
 
 
 def test_garbled_measure_stops_the_cell():
-    points = [bench.Point(0, 0, 0, 0, 0.1, 5, 10)]
+    points = [bench.Point(0, 0, 0, 0, 0.1, 5, 10, 0.002)]
     values = dict(GOOD, s1="5e-1x")
     text = "@point 0\n" + point_text(values) + "\n@leak 0\ni(vdd) = -1e-11\n"
     with pytest.raises(run.CharacterizeError, match="hc_probe_1: cannot read measure line"):
@@ -66,10 +66,49 @@ def test_garbled_measure_stops_the_cell():
 
 
 def test_missing_leakage_stops_the_cell():
-    points = [bench.Point(0, 0, 0, 0, 0.1, 5, 10)]
+    points = [bench.Point(0, 0, 0, 0, 0.1, 5, 10, 0.002)]
     text = "@point 0\n" + point_text(GOOD) + "\n@leak 0\ni(vdd) = -1e-11\n"
     with pytest.raises(run.CharacterizeError, match="leakage read for 1 of 2 input states"):
         run.parse(text, "hc_probe_1", points, 2)
+
+
+# Largest time step: the shorter of the input ramp and the output edge, within 2 to 50 ps
+
+@pytest.mark.parametrize("slew,load,step", [
+    (1.263, 0.001, 0.002),     # slow input, light load: the output edge, at the least step
+    (2.5074, 0.3, 0.05),       # slow input, heavy load: the most step
+    (0.3294, 0.108, 0.0137),   # the ramp (0.549 ns) is shorter than the edge (1.62 ns)
+    (0.6408, 0.039, 0.0146),   # the edge (0.585 ns) is shorter than the ramp (1.068 ns)
+])
+def test_largest_step_follows_the_shorter_of_ramp_and_edge(slew, load, step):
+    found = bench.largest_step(slew / bench.SLEW_SPAN, load)
+    print(f"slew {slew} ns, load {load} pF: largest step {found * 1000:g} ps")
+    assert found == pytest.approx(step)
+
+
+def test_every_planned_point_carries_its_step():
+    points = bench.plan([None], [0.0186, 1.263], [0.001, 0.3])
+    print([(point.slew, point.load, point.step) for point in points])
+    assert [point.step for point in points] == [0.002, 0.002, 0.002, 0.05]
+
+
+def resolution_case(s1, s2, step=0.002):
+    points = [bench.Point(0, 0, 0, 0, 0.1, 5, 10, step)]
+    return points, {0: dict({name: float(value) for name, value in GOOD.items()}, s1=s1, s2=s2)}
+
+
+@pytest.mark.parametrize("s1,s2", [(7.99e-12, 20e-12), (20e-12, 7.99e-12)])
+def test_an_edge_just_under_four_steps_stops_the_cell(s1, s2):
+    points, measures = resolution_case(s1, s2)
+    with pytest.raises(run.CharacterizeError, match="output edge of 7.99 ps spans fewer than 4 largest steps") as error:
+        run.check_resolution("hc_probe_1", points, measures)
+    print(error.value)
+
+
+@pytest.mark.parametrize("s1,s2", [(8.01e-12, 20e-12), (20e-12, 8.01e-12)])
+def test_an_edge_of_just_over_four_steps_passes(s1, s2):
+    points, measures = resolution_case(s1, s2)
+    run.check_resolution("hc_probe_1", points, measures)
 
 
 def stand_in(folder, body):

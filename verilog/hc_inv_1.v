@@ -9,7 +9,7 @@ module hc_inv_1 (Y, A);
   assign Y = ~A;
 
   specify
-    (A => Y) = (0.117, 0.104);
+    (A => Y) = (0.117, 0.105);
   endspecify
 endmodule
 `endcelldefine

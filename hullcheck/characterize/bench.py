@@ -14,8 +14,10 @@ TEMPLATE = "TIMING_DELAY_7x7ds1"
 SLEW_SPAN = 0.6                # a Liberty slew is 20 to 80 % of a straight ramp
 SETTLE_NS = 1.5                # least quiet time after an input edge
 SETTLE_NS_PER_PF = 40.0        # more for a larger load, enough for a four-high stack at ss
-EDGE_NS_PER_PF = 15.0          # a rough output edge, which sets the largest time step
+EDGE_NS_PER_PF = 15.0          # a rough output edge, which with the input ramp sets the largest time step
 STEPS_PER_EDGE = 40
+STEP_NS = (0.002, 0.05)        # least and most of the largest time step
+LEAST_STEPS_PER_EDGE = 4       # a measured output edge must span at least these largest steps
 
 
 class BenchError(Exception):
@@ -85,7 +87,7 @@ def grid(liberty_path):
 
 @dataclass
 class Point:
-    """One transient: an arc driven up at t0 and down at t1, at one slew and load."""
+    """One transient: an arc driven up at t0 and down at t1, at one slew and load, with its largest step."""
     number: int
     arc: int
     slew: int
@@ -93,6 +95,13 @@ class Point:
     t0: float
     t1: float
     end: float
+    step: float
+
+
+def largest_step(ramp, load):
+    """The largest time step (ns): a fortieth of the shorter of the input ramp and a rough output edge."""
+    least, most = STEP_NS
+    return round(max(least, min(most, min(ramp, EDGE_NS_PER_PF * load) / STEPS_PER_EDGE)), 4)
 
 
 def plan(arcs, slews, loads):
@@ -105,7 +114,7 @@ def plan(arcs, slews, loads):
                 t0 = 0.1
                 t1 = round(t0 + ramp + settle, 4)
                 end = round(t1 + ramp + settle, 4)
-                points.append(Point(len(points), index, i, j, t0, t1, end))
+                points.append(Point(len(points), index, i, j, t0, t1, end, largest_step(ramp, load)))
     return points
 
 
@@ -120,10 +129,15 @@ def deck(cell, corner, netlist, arcs, slews, loads, leakage=True):
              f".temp {corner.temp}",
              "Vdd VDD 0 {vdd}",
              "Vss VSS 0 0"]
+
+    # Drive each input from a B source, which sets no breakpoints, through a 0 V source that measures
+    # its charge. With the breakpoints of a PWL source at its ramp's ends, ngspice 45 stops with
+    # 'Timestep too small' at some of the small largest steps below.
     for pin in cell.inputs:
         lines.append(f".param lo_{pin}=0 hi_{pin}=0")
-        lines.append(f"V_{pin} {pin} 0 PWL(0 {{lo_{pin}}} {{t0*1e-9}} {{lo_{pin}}} {{(t0+tr)*1e-9}} {{hi_{pin}}} "
-                     f"{{t1*1e-9}} {{hi_{pin}}} {{(t1+tr)*1e-9}} {{lo_{pin}}})")
+        lines.append(f"B_{pin} {pin}_drive 0 V=pwl(time, 0, {{lo_{pin}}}, {{t0*1e-9}}, {{lo_{pin}}}, {{(t0+tr)*1e-9}}, "
+                     f"{{hi_{pin}}}, {{t1*1e-9}}, {{hi_{pin}}}, {{(t1+tr)*1e-9}}, {{lo_{pin}}}, 1, {{lo_{pin}}})")
+        lines.append(f"V_{pin} {pin} {pin}_drive 0")
     for output in cell.outputs:
         lines.append(f"C_{output} {output} 0 {{load*1e-12}}")
     lines.append(f"X1 {' '.join(cell.ports)} {cell.name}")
@@ -133,7 +147,6 @@ def deck(cell, corner, netlist, arcs, slews, loads, leakage=True):
     for point in points:
         arc = arcs[point.arc]
         slew, load = slews[point.slew], loads[point.load]
-        ramp = slew / SLEW_SPAN
         for pin in cell.inputs:
             if pin == arc.pin:
                 low, high = 0, vdd
@@ -142,10 +155,7 @@ def deck(cell, corner, netlist, arcs, slews, loads, leakage=True):
             lines.append(f"alterparam lo_{pin}={low}")
             lines.append(f"alterparam hi_{pin}={high}")
         lines += [f"alterparam slew={slew}", f"alterparam load={load}", f"alterparam t1={point.t1}", "reset"]
-        # the largest time step follows the slower of the input ramp and the output edge; the ramp's
-        # corners are breakpoints, so a fast ramp needs no small step of its own
-        step = round(max(0.002, min(0.05, (ramp + EDGE_NS_PER_PF * load) / STEPS_PER_EDGE)), 4)
-        lines.append(f"tran {step}n {point.end}n 0 {step}n")
+        lines.append(f"tran {point.step}n {point.end}n 0 {point.step}n")
         lines.append(f"echo @point {point.number}")
         first = "FALL" if arc.sense == "negative_unate" else "RISE"
         second = "RISE" if first == "FALL" else "FALL"

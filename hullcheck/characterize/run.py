@@ -66,6 +66,17 @@ def parse(text, cell, points, state_count):
     return measures, leakage
 
 
+def check_resolution(cell, points, measures):
+    """Each output transition of a point must span the least count of its largest time steps."""
+    for point in points:
+        found = measures[point.number]
+        edge = min(found["s1"], found["s2"]) * 1e9
+        if edge < bench.LEAST_STEPS_PER_EDGE * point.step:
+            raise CharacterizeError(f"{cell}: at point {point.number} an output edge of {edge * 1000:.2f} ps spans "
+                                    f"fewer than {bench.LEAST_STEPS_PER_EDGE} largest steps of "
+                                    f"{point.step * 1000:g} ps")
+
+
 def run_one(cell, corner, netlist, folder, slews, loads, arcs=None, leakage=True):
     """Write and run the deck of one cell and corner, every arc or those given; return its parsed result."""
     netlist = Path(netlist)
@@ -89,6 +100,7 @@ def run_one(cell, corner, netlist, folder, slews, loads, arcs=None, leakage=True
                                 f"(see {folder / 'deck.out'})")
     state_count = 2 ** len(cell.inputs) if leakage else 0
     measures, leakage = parse(result.stdout, cell.name, points, state_count)
+    check_resolution(cell.name, points, measures)
 
     # every output settles before the next edge and by the end
     for point in points:
@@ -134,7 +146,7 @@ def run_all(cells, netlists, out, jobs=None):
         offset = len(whole.points)
         for point in part.points:
             whole.points.append(bench.Point(point.number + offset, point.arc + len(whole.arcs), point.slew,
-                                            point.load, point.t0, point.t1, point.end))
+                                            point.load, point.t0, point.t1, point.end, point.step))
             whole.measures[point.number + offset] = part.measures[point.number]
         whole.arcs += part.arcs
         whole.leakage.update(part.leakage)

@@ -302,6 +302,13 @@ a free column at the end of the row.
      - Wrong result
      - The step follows the shorter of ramp and output edge.
      - Bench ``fine_step``.
+   * - G7
+     - ``hc_dcao22_1`` with REQ high keeps its old result at lower
+       temperatures, with slow devices or at the low supply, against the
+       keeper that the discharged rail holds on.
+     - Wrong claim
+     - Following is claimed at tt and ss only.
+     - No test.
 
 Probe of the built decks
 ------------------------

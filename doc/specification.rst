@@ -490,11 +490,16 @@ The devices, in um of width (all 0.13 um long):
      - none
      - 0.42 and 0.60
 
-Because the keepers restore a precharged rail, both cells follow an operand
-that changes while REQ is high: once the other rail falls, the rail that was
-discharged is pulled back up. Their evaluation is therefore not monotonic,
-and the models say so. ``hc_slao22_1`` is a latch transparent while REQ is
-high, with Q = F and Q_N = (A1_N + A2_N)(B1_N + B2_N) as data and DONE = REQ.
+At tt and ss the keepers let both cells follow an operand that changes while
+REQ is high: once the other rail falls, the rail that was discharged is
+pulled back up, so their evaluation is not monotonic, and the models say so.
+At lower temperatures, with slow devices or at the low supply,
+``hc_dcao22_1`` fails to follow and keeps its old result, because its tree
+cannot pull the second rail low against the keeper that the first rail holds
+on. There the models hold only for operands that are stable while REQ is
+high, as the pipeline requires. ``hc_slao22_1`` is a latch transparent while
+REQ is high, with Q = F and Q_N = (A1_N + A2_N)(B1_N + B2_N) as data and
+DONE = REQ.
 ``hc_dcao22_1`` is combinational, with Q = REQ F, Q_N = REQ (A1_N + A2_N)(B1_N
 + B2_N) and DONE = Q + Q_N. In sign-off both carry ``legal`` with the four
 complementary pairs and no ``precharge``, which would tell sign-off that

@@ -1,7 +1,6 @@
 # Liberty entry against a fine fixed step
 
 import argparse
-import os
 import re
 import subprocess
 import sys
@@ -115,7 +114,7 @@ def deck(cell, ports, header, netlist, vdd, pin, output, table, slew, load, inpu
     lines.append(f"meas tran figure TRIG {out} VAL={first:g} {output_edge}=1 TARG {out} VAL={second:g} "
                  f"{output_edge}=1")
     lines += [f"meas tran settled FIND {out} AT={end - 0.001:.6f}n", "quit", ".endc", ".end", ""]
-    return "\n".join(lines), end
+    return "\n".join(lines)
 
 
 def simulate(text, folder):
@@ -146,7 +145,7 @@ def measure(cell, corner, header, netlist, liberty, folder, pin, output, table, 
     """The table entry and the simulated value in ps, and the share of the bound."""
     table_ps, input_edge, levels = entry(liberty, cell, pin, output, table, slew, load)
     ports = subckt_ports(netlist, cell, pin, output)
-    text, _ = deck(cell, ports, header, netlist, corner.vdd, pin, output, table, slew, load, input_edge, levels)
+    text = deck(cell, ports, header, netlist, corner.vdd, pin, output, table, slew, load, input_edge, levels)
     simulated_ps, settled = simulate(text, folder)
     high = TABLES[table] == "RISE"
     if (high and settled < 0.9 * corner.vdd) or (not high and settled > 0.1 * corner.vdd):

@@ -109,6 +109,20 @@ def test_garbled_liberty_exits_2(tmp_path):
     assert result.returncode == 2 and "share_of_bound" not in result.stdout
 
 
+@pytest.mark.parametrize("old,new,message", [
+    ("  slew_lower_threshold_pct_fall : 20;\n", "", "has no slew_lower_threshold_pct_fall"),
+    ("slew_derate_from_library : 1;", "slew_derate_from_library : 0.5;", "slew_derate_from_library is not 1"),
+    ("slew_upper_threshold_pct_fall : 80;", "slew_upper_threshold_pct_fall : eighty;", "is not a number"),
+])
+def test_thresholds_missing_or_garbled_exit_2(tmp_path, old, new, message):
+    text = (CASES / "ideal.lib").read_text()
+    assert old in text
+    liberty = tmp_path / "thresholds.lib"
+    liberty.write_text(text.replace(old, new))
+    result = run_command(tmp_path, liberty=liberty)
+    assert result.returncode == 2 and message in result.stderr
+
+
 @pytest.mark.ngspice
 def test_a_failed_measurement_exits_2(tmp_path):
     netlist = tmp_path / "flat.spice"

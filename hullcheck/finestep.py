@@ -73,23 +73,6 @@ def entry(path, cell, pin, output, table, slew, load):
 
 # Simulation
 
-def subckt_ports(path, cell, pin, output):
-    """The ports of the cell, which may be only the input, the output and the supplies."""
-    try:
-        text = re.sub(r"\n\+", " ", Path(path).read_text())
-    except OSError as error:
-        raise FineStepError(f"cannot read the netlist {path} ({error.strerror})") from None
-    match = re.search(rf"(?im)^\.subckt\s+{re.escape(cell)}\s+([^\n]*)$", text)
-    if not match:
-        raise FineStepError(f"{path} holds no .subckt {cell}")
-    ports = [word for word in match.group(1).split() if "=" not in word]
-    expected = {pin.upper(), output.upper(), "VDD", "VSS"}
-    if {port.upper() for port in ports} != expected:
-        raise FineStepError(f"{cell} has the ports {' '.join(ports)}; the bench drives one input and loads one "
-                            f"output, so it needs exactly {' '.join(sorted(expected))}")
-    return ports
-
-
 def deck(cell, ports, header, netlist, vdd, pin, output, table, slew, load, input_edge, levels):
     output_edge = TABLES[table]
     ramp = slew / (levels[f"slew_upper_threshold_pct_{input_edge.lower()}"]
@@ -144,7 +127,7 @@ def simulate(text, folder):
 def measure(cell, corner, header, netlist, liberty, folder, pin, output, table, slew, load):
     """The table entry and the simulated value in ps, and the share of the bound."""
     table_ps, input_edge, levels = entry(liberty, cell, pin, output, table, slew, load)
-    ports = subckt_ports(netlist, cell, pin, output)
+    ports = twice.subckt_ports(netlist, cell, (pin.upper(), output.upper(), "VDD", "VSS"))
     text = deck(cell, ports, header, netlist, corner.vdd, pin, output, table, slew, load, input_edge, levels)
     simulated_ps, settled = simulate(text, folder)
     high = TABLES[table] == "RISE"

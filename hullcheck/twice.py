@@ -108,8 +108,8 @@ def ramps(name, node, levels, times, end, vdd):
     return f"B{name} {node} 0 V=pwl(time, {pairs})"
 
 
-def subckt_ports(path, cell):
-    """The ports of .subckt CELL in a netlist, with continuation lines joined."""
+def subckt_ports(path, cell, expected=PORTS):
+    """The ports of .subckt CELL in a netlist, with continuation lines joined, which must be those expected."""
     try:
         text = Path(path).read_text()
     except OSError as error:
@@ -119,10 +119,10 @@ def subckt_ports(path, cell):
     if not match:
         raise TwiceError(f"{path} holds no .subckt {cell}")
     ports = [word for word in match.group(1).split() if "=" not in word]
-    missing = sorted(set(PORTS) - {port.upper() for port in ports})
+    missing = sorted(set(expected) - {port.upper() for port in ports})
     if missing:
         raise TwiceError(f"{cell} in {path} lacks the ports {', '.join(missing)}")
-    extra = sorted({port.upper() for port in ports} - set(PORTS))
+    extra = sorted({port.upper() for port in ports} - set(expected))
     if extra:
         raise TwiceError(f"{cell} in {path} has ports that the bench does not drive: {', '.join(extra)}")
     return ports

@@ -90,7 +90,8 @@ def test_an_output_that_settles_just_inside_ten_percent_passes(tmp_path):
     ("missing Liberty", {"liberty": CASES / "none.lib"}, "no such Liberty file"),
     ("point off the grid", {"arguments": ["--slew", "1.3"]}, "is not a grid point"),
     ("delay table", {"table": "cell_fall"}, "no table cell_fall"),
-    ("second input", {"netlist": "two_inputs.spice"}, "needs exactly A VDD VSS Y"),
+    ("second input", {"netlist": "two_inputs.spice"}, "has ports that the bench does not drive: B"),
+    ("no output port", {"netlist": "no_output.spice"}, "lacks the ports Y"),
     ("output stuck above ten percent", {"netlist": "stuck_low.spice"}, "has not settled"),
     ("no netlist", {"netlist": "none.spice"}, "cannot read the netlist"),
 ])
